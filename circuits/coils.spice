@@ -1,0 +1,18 @@
+* Lumped coil models, outside the drawn core
+
+* series loss set for the given Q at 2.45 GHz, winding capacitance across
+.subckt coil p n l=3n q=10 cw=20f
+lcoil p mid {l}
+rloss mid n {2*pi*2.45e9*l/q}
+cwind p n {cw}
+.ends coil
+
+* degeneration coil under M1's source
+.subckt coil_ls p n
+x1 p n coil l=0.7n q=10 cw=5f
+.ends coil_ls
+
+* tank coil from the tank to the tank supply node
+.subckt coil_load p n
+x1 p n coil l=3n q=10 cw=30f
+.ends coil_load

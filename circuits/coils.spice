@@ -1,15 +1,15 @@
 * Lumped coil models, outside the drawn core
 
-* series loss set for the given Q at 2.45 GHz, winding capacitance across
+* series loss for the given Q at w0 = 15.394e9 rad/s (2.45 GHz), winding capacitance across
 .subckt coil p n l=3n q=10 cw=20f
 lcoil p mid {l}
-rloss mid n {2*pi*2.45e9*l/q}
+rloss mid n {15.394e9*l/q}
 cwind p n {cw}
 .ends coil
 
 * degeneration coil under M1's source
 .subckt coil_ls p n
-x1 p n coil l=0.7n q=10 cw=5f
+x1 p n coil l=1.2n q=10 cw=5f
 .ends coil_ls
 
 * tank coil from the tank to the tank supply node

@@ -1,0 +1,247 @@
+"""Production trim of ruddertune and its confirmation on the transistors.
+
+The tank code is the one whose peak-gain frequency lies nearest 2.45 GHz at the
+nominal bias code. The bias code is then the lowest whose gain at 2.45 GHz has
+1 dB over the specification's 15 dB, and the tank is scanned once more at that
+bias code, because the bias current pulls the peak by several MHz. Codes are
+chosen once per die at 1.2 V and 27 C, and held for every measurement at the
+corner's own supply and temperature.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import figures, rf
+
+TARGET_HZ = rf.CARRIER
+GAIN_FLOOR_DB = 15.0 + 1.0
+TANK_CODES = tuple(range(8))
+BIAS_CODES = tuple(range(16))
+NOMINAL_TANK = 4
+NOMINAL_BIAS = 0
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+SCAN_SWEEP = "ac lin 721 1.6g 3.4g"
+NGSPICE_MINUTES = 10
+
+
+class TrimError(RuntimeError):
+    """A simulation that failed, or a search that could not finish."""
+
+
+@dataclass
+class Trim:
+    tank_code: int
+    bias_code: int
+    peaks_hz: dict[int, float]
+    gains_db: dict[int, float]
+    notes: list[str] = field(default_factory=list)
+
+
+# code choices
+
+def nearest_peak(peaks_hz: dict[int, float], target_hz: float = TARGET_HZ) -> int:
+    """Tank code whose peak lies nearest the target; the lower code wins a tie."""
+    if not peaks_hz:
+        raise TrimError("no tank code was evaluated")
+    return min(peaks_hz, key=lambda code: (abs(peaks_hz[code] - target_hz), code))
+
+
+def lowest_bias(gains_db: dict[int, float], floor_db: float = GAIN_FLOOR_DB) -> int | None:
+    """Lowest bias code whose gain reaches the floor, or None."""
+    passing = [code for code in sorted(gains_db) if gains_db[code] >= floor_db]
+    return passing[0] if passing else None
+
+
+def edge_note(tank_code: int) -> list[str]:
+    if tank_code in (TANK_CODES[0], TANK_CODES[-1]):
+        return [f"note: tank code {tank_code} is at the edge of the bank's range"]
+    return []
+
+
+def choose(scan_tank, scan_bias) -> Trim:
+    """The whole procedure, on any evaluator.
+
+    scan_tank(bias_code) returns {tank_code: peak Hz} and scan_bias(tank_code)
+    returns {bias_code: gain dB at 2.45 GHz}.
+    """
+    first = scan_tank(NOMINAL_BIAS)
+    tank = nearest_peak(first)
+
+    gains = scan_bias(tank)
+    bias = lowest_bias(gains)
+    notes = []
+    if bias is None:
+        bias = BIAS_CODES[-1]
+        notes.append(f"note: no bias code reaches {GAIN_FLOOR_DB:g} dB, keeping code {bias}")
+
+    # the first scan already ran at the nominal bias code
+    peaks = scan_tank(bias) if bias != NOMINAL_BIAS else first
+    tank = nearest_peak(peaks)
+    return Trim(tank, bias, peaks, gains, notes + edge_note(tank))
+
+
+# decks
+
+def deck_body(name: str, tank_code: int, bias_code: int) -> str:
+    """A bench deck without its title line, at the given codes."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    pattern = re.compile(r"^\.param tank_code=\S+ bias_code=\S+$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise TrimError(f"benches/{name}.sp: no single '.param tank_code=... bias_code=...' line")
+    text = pattern.sub(f".param tank_code={tank_code} bias_code={bias_code}", text)
+    return text.split("\n", 1)[1]
+
+
+def trim_header(header: str) -> str:
+    """The corner's header moved to the trim's supply and temperature."""
+    header, temps = re.subn(r"^\.temp\s+\S+$", f".temp {TRIM_TEMP:g}", header, flags=re.MULTILINE)
+    header, supplies = re.subn(r"^\.param vdd=\S+$", f".param vdd={TRIM_VDD:g}", header, flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise TrimError("the corner header has no single .temp and .param vdd line")
+    return header
+
+
+class Transistors:
+    """Evaluates the macro's transistors in ngspice, one run folder a deck."""
+
+    def __init__(self, header: Path, netlist: Path, folder: Path):
+        self.header = header
+        self.netlist = netlist
+        self.folder = folder
+        self.runs = 0
+
+    def run(self, name: str, body: str, header: Path | None = None) -> Path:
+        self.runs += 1
+        folder = self.folder / f"{self.runs:02d}_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "run.sp"
+        deck.write_text(
+            f"* ruddertune trim: {name}\n"
+            f".include {header or self.header}\n"
+            f".include {self.netlist}\n"
+            f"{body}")
+        log = folder / "run.log"
+        try:
+            with log.open("w") as output:
+                result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                        stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise TrimError(f"{deck}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+        except FileNotFoundError:
+            raise TrimError("ngspice is not installed") from None
+
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+        if result.returncode != 0 or errors:
+            raise TrimError(f"{deck}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'})")
+        return folder
+
+    def scan(self, name: str, header: Path, codes: tuple[int, ...], vary: str, tank_code: int,
+             bias_code: int) -> dict[int, rf.Plot]:
+        """One ngspice session that sweeps one code over its values."""
+        body = deck_body("ac", tank_code, bias_code).split(".control", 1)[0]
+        loop = " ".join(str(code) for code in codes)
+        body += (
+            ".control\n"
+            f"foreach code {loop}\n"
+            f"  alterparam {vary} = $code\n"
+            "  reset\n"
+            f"  {SCAN_SWEEP}\n"
+            "  let vsrc = emf + 0*v(out)\n"
+            "  set filetype=ascii\n"
+            "  write scan_$code.raw frequency v(out) vsrc\n"
+            "end\n"
+            ".endc\n"
+            ".end\n")
+        folder = self.run(name, body, header)
+        return {code: rf.find_plot(rf.read_raw(folder / f"scan_{code}.raw"), rf.AC_PLOT) for code in codes}
+
+    def deck(self, name: str, tank_code: int, bias_code: int) -> Path:
+        return self.run(name, deck_body(name, tank_code, bias_code))
+
+
+def measure(sim: Transistors, trim: Trim) -> dict[str, float]:
+    """Every figure after trim, at the corner's own supply and temperature."""
+    tank, bias = trim.tank_code, trim.bias_code
+    results: dict[str, float] = {"tank_code": tank, "bias_code": bias}
+
+    ac = figures.ac(sim.deck("ac", tank, bias))
+    results["gain_db"] = ac["gain_db"]
+    results["fpeak_error_mhz"] = abs(ac["fpeak_mhz"] - TARGET_HZ / 1e6)
+    results["nf_db"] = figures.noise(sim.deck("noise", tank, bias))["nf_db"]
+    results["s11_db"] = figures.sparam(sim.deck("sparam", tank, bias))["s11_db"]
+    results["rejection_db"] = figures.supply(sim.deck("supply", tank, bias))["rejection_db"]
+    results["mu_min"] = figures.stability(sim.deck("stability", tank, bias))["mu_min"]
+    results["power_mw"] = _echoed(sim.deck("power", tank, bias), "power_mw")
+    results["tran_gain_db"] = figures.tran(sim.deck("tran", tank, bias))["gain_db"]
+
+    # every bias code must hold match and noise, so the far end of the DAC is shown too
+    for code in (BIAS_CODES[0], BIAS_CODES[-1]):
+        suffix = f"_b{code}"
+        results["gain_db" + suffix] = figures.ac(sim.deck("ac", tank, code))["gain_db"]
+        results["nf_db" + suffix] = figures.noise(sim.deck("noise", tank, code))["nf_db"]
+        results["s11_db" + suffix] = figures.sparam(sim.deck("sparam", tank, code))["s11_db"]
+        results["mu_min" + suffix] = figures.stability(sim.deck("stability", tank, code))["mu_min"]
+    return results
+
+
+def _echoed(folder: Path, name: str) -> float:
+    """A figure that the deck itself printed as 'name = value'."""
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE)
+    found = pattern.findall((folder / "run.log").read_text(errors="replace"))
+    if len(found) != 1:
+        raise TrimError(f"{folder / 'run.log'}: expected one line '{name} = value', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise TrimError(f"{folder / 'run.log'}: '{name} = {found[0]}' is not a number") from None
+
+
+def main() -> int:
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
+    except KeyError as missing:
+        print(f"trim: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+        return 2
+
+    try:
+        trim_at = folder / "trim_header.spice"
+        trim_at.parent.mkdir(parents=True, exist_ok=True)
+        trim_at.write_text(trim_header(header.read_text()))
+        sim = Transistors(header, netlist, folder)
+
+        def scan_tank(bias_code: int) -> dict[int, float]:
+            plots = sim.scan("tank_scan", trim_at, TANK_CODES, "tank_code", NOMINAL_TANK, bias_code)
+            return {code: rf.peak_frequency(plot, source="vsrc") for code, plot in plots.items()}
+
+        def scan_bias(tank_code: int) -> dict[int, float]:
+            plots = sim.scan("bias_scan", trim_at, BIAS_CODES, "bias_code", tank_code, NOMINAL_BIAS)
+            return {code: rf.voltage_gain_db(plot, source="vsrc") for code, plot in plots.items()}
+
+        trim = choose(scan_tank, scan_bias)
+        for note in trim.notes:
+            print(note)
+        results = measure(sim, trim)
+    except (TrimError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ ibias sup iref {iref}
 
 * Start iref near a diode drop. From zero the source drives the node far out and
 * every operating point falls back on gmin stepping.
-.nodeset v(iref)=0.4 v(vbn)=0.55 v(vddf)=1.1
+.nodeset v(iref)=0.4 v(vddf)=1.1 v(x1.pbase)=0.5 v(x1.pcode)=0.5
 
 * trim pins, bit k is high when floor(bias_code/2^k) is odd
 vt0 t0 0 {vdd*(floor(bias_code)-2*floor(bias_code/2))}

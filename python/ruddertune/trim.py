@@ -159,12 +159,12 @@ class Transistors:
             f"  {SCAN_SWEEP}\n"
             "  let vsrc = emf + 0*v(out)\n"
             "  set filetype=ascii\n"
-            "  write scan_$code.raw frequency v(out) vsrc\n"
+            "  write scan_$code frequency v(out) vsrc\n"
             "end\n"
             ".endc\n"
             ".end\n")
         folder = self.run(name, body, header)
-        return {code: rf.find_plot(rf.read_raw(folder / f"scan_{code}.raw"), rf.AC_PLOT) for code in codes}
+        return {code: rf.find_plot(rf.read_raw(folder / f"scan_{code}"), rf.AC_PLOT) for code in codes}
 
     def deck(self, name: str, tank_code: int, bias_code: int) -> Path:
         return self.run(name, deck_body(name, tank_code, bias_code))

@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv trim test signoff check crossings clean
+.PHONY: venv trim sim plots bias-sweep test signoff check clean
 
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -18,8 +18,27 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
+# the main job: trim at one corner, nominal die only
 trim: venv
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+# one bench at one corner, e.g. make sim BENCH=ac CORNER=slow_hot
+sim: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the typical trim run; the PNGs under doc/ are made here
+plots: trim
+	$(PYTHON) -m ruddertune.plots build/signoff/ruddertune.sim.trim/spec/trim/$(CORNER) doc
+
+# S11 and NF over every bias code at the trim's tank code for each corner, recorded under doc/records
+SWEEP_CODES := $(shell seq -s, 0 15)
+bias-sweep: venv
+	mkdir -p doc/records
+	echo "# Made by make bias-sweep: S11 and NF at every bias code (schematic)" > doc/records/bias_sweep.txt
+	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=5 --at bias_code=$(SWEEP_CODES) \
+		--out build/bias_sweep/slow_hot >> doc/records/bias_sweep.txt
+	signoff sim $(CONFIG) sparam noise --corner fast_cold --at tank_code=1 --at bias_code=$(SWEEP_CODES) \
+		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt
 
 test: venv
 	$(PYTHON) -m pytest tests

@@ -2,7 +2,6 @@
 .param bias_code=0
 .param iref=100u
 
-vdd vdd 0 {vdd}
 vsup sup 0 {vdd}
 
 * supply filter stand-in

@@ -10,6 +10,7 @@ corner's own supply and temperature.
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -175,13 +176,17 @@ def measure(sim: Transistors, trim: Trim) -> dict[str, float]:
     tank, bias = trim.tank_code, trim.bias_code
     results: dict[str, float] = {"tank_code": tank, "bias_code": bias}
 
-    ac = figures.ac(sim.deck("ac", tank, bias))
+    ac_run = sim.deck("ac", tank, bias)
+    ac = figures.ac(ac_run)
     results["gain_db"] = ac["gain_db"]
     results["fpeak_error_mhz"] = abs(ac["fpeak_mhz"] - TARGET_HZ / 1e6)
     results["nf_db"] = figures.noise(sim.deck("noise", tank, bias))["nf_db"]
-    results["s11_db"] = figures.sparam(sim.deck("sparam", tank, bias))["s11_db"]
+    sparam_run = sim.deck("sparam", tank, bias)
+    results["s11_db"] = figures.sparam(sparam_run)["s11_db"]
     results["rejection_db"] = figures.supply(sim.deck("supply", tank, bias))["rejection_db"]
-    results["mu_min"] = figures.stability(sim.deck("stability", tank, bias))["mu_min"]
+    stability_run = sim.deck("stability", tank, bias)
+    results["mu_min"] = figures.stability(stability_run)["mu_min"]
+    results["port_bias_shift_pct"] = bias_shift_pct(ac_run, [sparam_run, stability_run])
     results["power_mw"] = _echoed(sim.deck("power", tank, bias), "power_mw")
     results["tran_gain_db"] = figures.tran(sim.deck("tran", tank, bias))["gain_db"]
 
@@ -195,6 +200,18 @@ def measure(sim: Transistors, trim: Trim) -> dict[str, float]:
     return results
 
 
+def bias_shift_pct(reference: Path, runs: list[Path]) -> float:
+    """Largest move of OUT's DC level or the supply current from the reference run, in percent."""
+    shift = 0.0
+    for name in ("vout_dc_v", "isup_ma"):
+        base = _echoed(reference, name)
+        if base == 0:
+            raise TrimError(f"{reference / 'run.log'}: {name} is zero")
+        for run in runs:
+            shift = max(shift, abs(_echoed(run, name) / base - 1) * 100)
+    return shift
+
+
 def _echoed(folder: Path, name: str) -> float:
     """A figure that the deck itself printed as 'name = value'."""
     pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE)
@@ -202,9 +219,12 @@ def _echoed(folder: Path, name: str) -> float:
     if len(found) != 1:
         raise TrimError(f"{folder / 'run.log'}: expected one line '{name} = value', found {len(found)}")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
-        raise TrimError(f"{folder / 'run.log'}: '{name} = {found[0]}' is not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise TrimError(f"{folder / 'run.log'}: '{name} = {found[0]}' is not a number")
+    return value
 
 
 def main() -> int:

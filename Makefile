@@ -18,17 +18,17 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
-# the main job: trim at one corner, nominal die only
+# the main job: trim at one corner on its own, nominal die only
 trim: venv
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+	$(PYTHON) -m ruddertune.trim --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=ac CORNER=slow_hot
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet plots from the typical trim run; the PNGs under doc/ are made here
+# datasheet plots from the trim run; the PNGs under doc/ are made here
 plots: trim
-	$(PYTHON) -m ruddertune.plots build/signoff/ruddertune.sim.trim/spec/trim/$(CORNER) doc
+	$(PYTHON) -m ruddertune.plots build/trim/$(CORNER) doc
 
 # S11 and NF over every bias code at the trim's tank code for each corner, recorded under doc/records
 SWEEP_CODES := $(shell seq -s, 0 15)

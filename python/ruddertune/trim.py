@@ -13,12 +13,13 @@ from __future__ import annotations
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import figures, rf
+from . import corner, figures, rf
 
 TARGET_HZ = rf.CARRIER
 GAIN_FLOOR_DB = 15.0 + 1.0
@@ -227,18 +228,26 @@ def _echoed(folder: Path, name: str) -> float:
     return value
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
+    """Under signoff the corner comes from its environment; on its own, from --corner NAME."""
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
-    except KeyError as missing:
-        print(f"trim: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+        if "SIGNOFF_HEADER" in os.environ:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        elif len(argv) == 3 and argv[1] == "--corner":
+            folder = ROOT / "build" / "trim" / argv[2]
+            shutil.rmtree(folder, ignore_errors=True)
+            header, netlist = corner.prepare(argv[2], folder)
+        else:
+            print("usage: python -m ruddertune.trim --corner NAME (or through signoff)", file=sys.stderr)
+            return 2
+    except (KeyError, corner.CornerError) as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
 
     try:
         trim_at = folder / "trim_header.spice"
-        trim_at.parent.mkdir(parents=True, exist_ok=True)
         trim_at.write_text(trim_header(header.read_text()))
         sim = Transistors(header, netlist, folder)
 
@@ -264,4 +273,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

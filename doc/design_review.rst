@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed twice before circuits existed, by reviewers who read the
+requirements and the plan and worked failing cases by hand. The table keeps each
+fault that held for the plan, what we did about it, and the test or run that
+now covers it. Rows and benches are named as in ``signoff/ruddertune.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input could not resonate with Cb in series, and Cgd into the
+       cascode node pulled the real part of the input from 51 to about 35 ohm.
+     - serious
+     - The resonance uses Cb in series with C_g = Cgs + 2 Cgd + wiring, with
+       the kit's capacitance per um. Cb is 5 pF in five 1 pF plates, Ls is
+       1.2 nH and Lg 9.1 nH.
+     - sparam deck at the typical corner, rows s11 and s11_b15 at every corner
+   * - R2
+     - The rule "lowest bias code with 16 dB" took the DAC's floor, where match
+       and NF were never budgeted.
+     - serious
+     - The DAC runs upward from the matched current,
+       I_B = IREF (16 + B) / 16, so code 0 is the matched point.
+     - rows gain_b15, nf_b15, s11_b15 and stability_b15 at every corner, and
+       ``make bias-sweep`` (all 16 codes at slow_hot and fast_cold, recorded in
+       doc/records/bias_sweep.txt)
+   * - R3
+     - Choosing the tank code by gain at 2.45 GHz let the peak wander 41 to
+       104 MHz away.
+     - serious
+     - The procedure keeps the tank code whose peak lies nearest 2.45 GHz and
+       scans the tank again at the chosen bias code.
+     - row fpeak at every corner, and tests of the choice with unequal peaks
+       in both orders (tests/test_trim.py)
+   * - R4
+     - The transient measured the tone before the gate bias had settled.
+     - serious
+     - The tran deck starts from the operating point and prints the gate bias
+       it started from. Start-up from a supply ramp is its own deck.
+     - rows function_typical and function, and the project row startup
+   * - R5
+     - Port 2 at OUT would pull the buffer off its bias.
+     - serious
+     - Port 2 reaches OUT through a 1 nF DC block in the sparam and stability
+       decks.
+     - project row port_bias (OUT's DC level and the supply current within
+       1 % of the ac deck)
+   * - R6
+     - A 3 dB pad reads 3.07 dB at 27 C, because NF is referred to T0.
+     - moderate
+     - The pad test runs at 16.85 C, and a second case at 85 C is held to
+       1 + (L - 1) T / T0.
+     - tests/test_rf.py, test_pad_noise_figure
+   * - R7
+     - The tank reached only 120 MHz above the nominal code.
+     - moderate
+     - Typical is centred between tank codes 3 and 4, and the procedure reports
+       a win at code 0 or 7. A peak search that lands on its sweep's edge fails.
+     - row fpeak_untrimmed, the tank code that the trim bench prints at every
+       corner, and the edge tests in tests/test_rf.py and tests/test_trim.py
+   * - R8
+     - The NF allowance after M1 and the buffer's gain were optimistic.
+     - moderate
+     - 0.4 dB is allowed after M1, and the buffer runs 2.5 mA.
+     - row nf at every corner, and buffer_gain_db printed by the ac deck
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The bench chose codes again at every temperature and supply, while a
+       die is trimmed once. Drift between 27 and 85 C could leave the peak
+       more than 50 MHz away with the row still passing.
+     - serious
+     - The trim bench chooses codes at the corner's process with 1.2 V and
+       27 C, and holds them for every figure at the corner's own supply and
+       temperature.
+     - row fpeak at slow_hot, slow_cold and fast_cold, and
+       test_trim_header_moves_supply_and_temperature
+   * - S2
+     - The trim always picks bias code 0, so no row turns on a DAC leg, and a
+       swapped or dead leg would pass.
+     - serious
+     - Rows at every corner for the DAC over all 16 codes and for gain, NF,
+       S11 and mu at code 15. The model's error at code 15 comes with the
+       model.
+     - project rows dac_error, dac_monotonic, gain_b15, nf_b15, s11_b15 and
+       stability_b15; model_b15 is pending
+   * - S3
+     - Confirmation on transistors replaces the model's tank code, which hides
+       a model whose peak is a step off.
+     - serious
+     - The after-trim rows will be measured at the model's codes, confirmation
+       will fail instead of choosing again, and a project row will hold
+       model_fpeak_error_mhz to 10 MHz.
+     - not built yet: pending as model_fpeak, with the model
+   * - S4
+     - The core is never assembled, so the tank wire between blocks is in no
+       netlist and LVS cannot see a swapped connection.
+     - serious
+     - One core cell will place and route the three drawn blocks, with DRC,
+       LVS and extraction of the whole core.
+     - not built yet: pending as core_layout
+
+Checked and found sound: the bias stack's headroom at 1.08 V and code 15, the
+follower into 150 fF, and the loop of the supply lead with the decoupling near
+700 MHz.

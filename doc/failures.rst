@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure that a simulation showed while the macro was built,
+with its cause and what we changed. Figures come from the runs named in each
+entry, all on schematics at the typical corner unless the entry says otherwise.
+
+Input match with the first-cut coils
+------------------------------------
+
+With Ls = 0.7 nH and Lg = 8.2 nH the real part of the input impedance was
+31 ohm at 2.45 GHz and the input resonated near 2.6 GHz, so S11 was -7.8 dB at
+2.39 GHz. This came from an S-parameter run of the whole macro with an ideal
+stand-in for the bias block. The cause is C_g: M1's 240 um of gate at the kit's
+1.2 fF/um of total gate capacitance, plus its Cgd working into the cascode
+node, gives about 0.45 pF, so gm Ls / C_g needs a larger Ls for 50 ohm, and the
+series resonance needs more inductance. We raised Ls to 1.2 nH (still Q = 10)
+and Lg to 10 nH, which put the real part at 49.5 ohm.
+
+Input match centred low
+-----------------------
+
+With the real bias block in place and Lg = 10 nH, the best S11 fell at 2.40 GHz
+and the worst point in the band was -13.8 dB at 2.50 GHz (sparam deck in the
+trim bench). R_iso and the replica's decoupling load the gate a little more than
+the stand-in did. Lg = 9.1 nH, the next stock value down, centres the match:
+the worst S11 in the band is -16.3 dB at typical and -13.9 dB at fast_cold
+(`make sim BENCH=sparam` at each corner, tank code 4).
+
+Tank centred 15 MHz high
+------------------------
+
+The bank's fixed capacitor was first sized in the tank bench against an
+estimated 250 fF of drain, gate and wiring load. In the macro the peaks at tank
+codes 3 and 4 were 2442.7 and 2486.7 MHz (ac deck at both codes), so 2.45 GHz lay
+15 MHz below the midpoint. The real loads are about 17 fF lighter than the
+estimate. The fixed plate went from 0.74 to 0.76 pF, which puts the peaks at
+2425.5 and 2468.5 MHz.
+
+Off bank branch loading the tank
+--------------------------------
+
+An off PMOS switch couples its drain to its gate through Cgd, and the gate sees
+only the 1 kohm pin drive. In the tank bench an off branch's Q fell from about
+220 to about 9, which would load the tank at every code that takes capacitors
+out. Each bank unit now has a 0.39 pF cmim from the switch gate to vdd, which
+holds the gate at RF ground.
+
+DAC ratio sagging with the code
+-------------------------------
+
+With the replica as a plain diode, its drain follows its gate up as the code
+raises the current, while M1's drain stays near 0.5 V. The bias bench showed the
+M1 to replica ratio sagging by about 2.5 % from code 0 to code 15, and a DAC
+error of about 3.5 % at three corners. A 700 ohm rppd between the replica's
+gate and drain drops its drain by about 1/gm times the current, so its Vds stays
+near M1's. The error is now at most 1.3 % at every corner.
+
+Bias bench falling back on gmin stepping
+----------------------------------------
+
+From a zero start the IREF source drove the reference node far out, and most
+operating points of the bias bench fell back on gmin stepping, with warnings
+from the resistor model. The bench now sets a .nodeset near a diode drop on
+iref, vddf and the two PMOS diode nodes. The macro's own decks converge without
+it.
+
+Bank step wider than planned
+----------------------------
+
+The plan asked for a step of 42 to 45 MHz a code. The binary bank gives 37 to
+51 MHz at typical (tank bench), because the frequency step for a fixed change of
+capacitance grows as f cubed over the 2.31 to 2.62 GHz range, whatever the unit
+weights. We kept the binary bank and sized it for the mean step of 43 MHz. Half
+of the largest step is 25.5 MHz, which still leaves room for bias and drift in
+the fpeak row's 50 MHz. A segmented bank would need more pins and is not taken
+up in this cut.

@@ -1,0 +1,84 @@
+"""Kit header, cell netlist and ngspice start-up for one corner, for runs outside sign-off."""
+
+from __future__ import annotations
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "ruddertune.toml"
+OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+class CornerError(ValueError):
+    """A corner or kit that the set-up cannot find."""
+
+
+def _read(path: Path) -> dict:
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"{path}: {error}") from None
+
+
+def _configuration() -> dict:
+    config = _read(CONFIG)
+    limits = _read(ROOT / config["include"])
+    return {**limits, **config}
+
+
+def kit_models() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CornerError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / "models" / "cornerMOSlv.lib").is_file():
+        raise CornerError(f"{models}: no ihp-sg13g2 ngspice models there")
+    return models
+
+
+def header(name: str) -> str:
+    config = _configuration()
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    if name not in corners:
+        raise CornerError(f"no corner {name!r} in {CONFIG} (has {', '.join(corners)})")
+    corner = corners[name]
+    models = kit_models() / "models"
+    options = config.get("spice", {}).get("options", "")
+    return (
+        f"* {name}\n"
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}\n"
+        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}\n"
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}\n"
+        f".option {options}\n"
+        f".temp {corner['temp']}\n"
+        f".param vdd={corner['vdd']}\n")
+
+
+def netlist() -> str:
+    library = _configuration()["library"]
+    parts = []
+    for cell in library["cells"]:
+        path = ROOT / library["schematic"].format(cell=cell)
+        try:
+            parts.append(path.read_text())
+        except OSError as error:
+            raise CornerError(f"{path}: {error}") from None
+    return "\n".join(parts)
+
+
+def prepare(name: str, folder: Path) -> tuple[Path, Path]:
+    """Writes the header, the netlist and a .spiceinit; returns the header and netlist paths."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit_models() / "osdi"
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        + "".join(f"osdi {osdi / model}.osdi\n" for model in OSDI_MODELS)
+        + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+    header_path, netlist_path = folder / "header.spice", folder / "cells.spice"
+    header_path.write_text(header(name))
+    netlist_path.write_text(netlist())
+    return header_path, netlist_path

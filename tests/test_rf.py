@@ -167,7 +167,7 @@ def test_peak_on_the_sweep_edge_fails(start, stop):
 # raw files
 
 def test_read_two_plots(cases):
-    ac, noise = rf.read_raw(cases / "two_plots.raw")
+    ac, noise = rf.read_raw(cases / "two_plots.raw.txt")
     assert ac.name == rf.AC_PLOT and noise.name == rf.NOISE_PLOT
     assert ac.vectors["frequency"].dtype == float
     np.testing.assert_array_equal(ac.frequency, [2.4e9, 2.45e9, 2.5e9])
@@ -176,10 +176,10 @@ def test_read_two_plots(cases):
     assert noise.types["onoise_spectrum"] == "voltage-density"
 
 
-@pytest.mark.parametrize("name, reason", [("missing.raw", "cannot read"), ("empty.raw", "empty"),
-                                          ("truncated.raw", "fields"), ("extra_value.raw", "fields"),
-                                          ("not_a_number.raw", "not a number"), ("bad_index.raw", "index"),
-                                          ("bad_header.raw", "bad count")])
+@pytest.mark.parametrize("name, reason", [("missing.raw.txt", "cannot read"), ("empty.raw.txt", "empty"),
+                                          ("truncated.raw.txt", "fields"), ("extra_value.raw.txt", "fields"),
+                                          ("not_a_number.raw.txt", "not a number"), ("bad_index.raw.txt", "index"),
+                                          ("bad_header.raw.txt", "bad count")])
 def test_bad_raw_file_names_the_file(cases, name, reason):
     path = cases / name
     with pytest.raises(rf.RawFileError, match=reason) as error:

@@ -29,7 +29,38 @@ This page is also the macro's datasheet. Every circuit is hand-written SPICE on 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/ruddertune.toml` inside `.ci/run` on a clean clone of commit bc00c24, on the schematics with estimated wire loads. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
+
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Tank and bias codes chosen | | 3, 0 | 5, 0 | 5, 0 | 1, 0 |
+| Voltage gain at 2.45 GHz (dB) | at least 15 | 27.09 | 26.46 | 27.24 | 27.96 |
+| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 27.08 | 26.45 | 27.23 | 27.96 |
+| Voltage gain over 10 mismatch samples, worst (dB) | at least 15 | 26.97 | | | |
+| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 1.16 | 1.44 | 1.00 | 0.92 |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -14.3 | -15.8 | -15.7 | -13.7 |
+| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 20.6 | 16.8 | 11.2 | 1.3 |
+| Supply rejection at 2.45 GHz (dB) | at least 20 | 50.4 | 50.3 | 50.9 | 49.6 |
+| Least mu, 0.1 to 10 GHz | above 1 | 2.50 | 2.49 | 2.49 | 2.45 |
+| Supply power (mW) | at most 11 at typical | 7.01 | 5.51 | 5.29 | 8.75 |
+| Model against transistors (dB) | at most 1 | pending | pending | pending | pending |
+| Peak-gain frequency untrimmed, nominal codes (MHz) | reported | 2472 | 2388 | 2392 | 2570 |
+| Untrimmed transient gain, nominal codes (dB) | at least 15 | 27.30 | | | |
+
+The project's own rows hold every bias code, not only the one the trim picks:
+
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| DAC error over the 16 codes, bias bench (%) | at most 3 | 1.03 | 1.00 | 0.88 | 1.29 |
+| Smallest DAC step, share of one ideal step (%) | at least 50 | 94.9 | 92.9 | 96.4 | 94.7 |
+| Voltage gain at bias code 15 (dB) | at least 15 | 28.47 | 27.87 | 28.66 | 29.21 |
+| Noise figure at bias code 15 (dB) | at most 3.5 | 0.97 | 1.21 | 0.84 | 0.79 |
+| Worst S11 at bias code 15 (dB) | at most -8 | -11.2 | -12.7 | -12.1 | -10.9 |
+| Least mu at bias code 15 | above 1 | 2.51 | 2.49 | 2.49 | 2.45 |
+| Move of OUT's bias and supply current with port 2 on (%) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.68 | 0.81 | 0.80 | 0.57 |
+
+The model row is not measured because the Verilog-A model is not built yet; it stands in signoff/pending, so the run ends in SIGNOFF OPEN.
 
 ## Set-up
 
@@ -77,11 +108,13 @@ One bench at one corner:
 make sim BENCH=ac CORNER=slow_hot
 ```
 
-That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the venv on the path, and leaves the deck, the log and the raw files under build/signoff/. `make bias-sweep` records S11 and NF over all 16 bias codes at slow_hot and fast_cold in doc/records/bias_sweep.txt, and `make plots` redraws the two plots below from a typical trim run.
+That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the venv on the path, and leaves the deck, the log and the raw files under build/signoff/. `make bias-sweep` records S11 and NF over all 16 bias codes at slow_hot and fast_cold in doc/records/bias_sweep.txt, and `make plots` redraws the two plots below.
 
-![Gain against frequency at each tank code](doc/gain_tank_codes.png)
+The two plots below were made by `make plots` from the typical trim run on the schematics: the voltage gain at each tank code with bias code 0, and S11 over the band at the chosen codes and at bias code 15.
 
-![Worst-case input match over the band](doc/input_match.png)
+![Voltage gain against frequency at each tank code, typical corner](doc/gain_tank_codes.png)
+
+![S11 from 2.40 to 2.50 GHz at the typical corner](doc/input_match.png)
 
 ## Open items
 

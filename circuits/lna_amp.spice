@@ -1,7 +1,8 @@
 * lna_amp: cascode input stage with its DC block
 .subckt lna_amp rfin gate drain src vddf gnd
 
-* DC block, five 1 pF plates; top plates on the gate side, bottom plates on the low-impedance RFIN side
+* DC block, five 1 pF plates
+* The bottom plates face RFIN, whose low impedance hides their substrate capacitance.
 xcb1 gate rfin cap_cmim w=25.8u l=25.8u
 xcb2 gate rfin cap_cmim w=25.8u l=25.8u
 xcb3 gate rfin cap_cmim w=25.8u l=25.8u

@@ -2,8 +2,8 @@
 .subckt lna_bias iref b0 b1 b2 b3 gate vbn vddf gnd
 
 * NMOS current units
-* The 47 units and the two replica fingers are drawn as one common-centroid array.
-* Dummy units with every terminal on gnd ring the array and fill its spare slots.
+* The layout will draw the 47 units and the two replica fingers as one common-centroid
+* array, ringed by dummy units with every terminal on gnd, which also fill its spare slots.
 
 * reference diode, IREF over 16 units
 xsref iref vddf nref gnd sg13_lv_nmos w=32u l=0.13u ng=16    $ always on, 2 um a unit like the trim switches

@@ -33,7 +33,6 @@ TRIM_TEMP = 27.0
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 SCAN_SWEEP = "ac lin 721 1.6g 3.4g"
-NGSPICE_MINUTES = 10
 
 
 class TrimError(RuntimeError):
@@ -136,9 +135,7 @@ class Transistors:
         try:
             with log.open("w") as output:
                 result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                        stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"{deck}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+                                        stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise TrimError("ngspice is not installed") from None
 
@@ -172,32 +169,35 @@ class Transistors:
         return self.run(name, deck_body(name, tank_code, bias_code))
 
 
+def small_signal(sim: Transistors, tank: int, bias: int) -> tuple[dict[str, float], dict[str, Path]]:
+    """Gain, peak, NF, S11 and mu at one pair of codes, with the run folders they came from."""
+    runs = {name: sim.deck(name, tank, bias) for name in ("ac", "noise", "sparam", "stability")}
+    ac = figures.ac(runs["ac"])
+    return {
+        "gain_db": ac["gain_db"],
+        "fpeak_mhz": ac["fpeak_mhz"],
+        "nf_db": figures.noise(runs["noise"])["nf_db"],
+        "s11_db": figures.sparam(runs["sparam"])["s11_db"],
+        "mu_min": figures.stability(runs["stability"])["mu_min"],
+    }, runs
+
+
 def measure(sim: Transistors, trim: Trim) -> dict[str, float]:
     """Every figure after trim, at the corner's own supply and temperature."""
     tank, bias = trim.tank_code, trim.bias_code
+    chosen, runs = small_signal(sim, tank, bias)
     results: dict[str, float] = {"tank_code": tank, "bias_code": bias}
-
-    ac_run = sim.deck("ac", tank, bias)
-    ac = figures.ac(ac_run)
-    results["gain_db"] = ac["gain_db"]
-    results["fpeak_error_mhz"] = abs(ac["fpeak_mhz"] - TARGET_HZ / 1e6)
-    results["nf_db"] = figures.noise(sim.deck("noise", tank, bias))["nf_db"]
-    sparam_run = sim.deck("sparam", tank, bias)
-    results["s11_db"] = figures.sparam(sparam_run)["s11_db"]
+    results.update((name, chosen[name]) for name in ("gain_db", "nf_db", "s11_db", "mu_min"))
+    results["fpeak_error_mhz"] = abs(chosen["fpeak_mhz"] - TARGET_HZ / 1e6)
     results["rejection_db"] = figures.supply(sim.deck("supply", tank, bias))["rejection_db"]
-    stability_run = sim.deck("stability", tank, bias)
-    results["mu_min"] = figures.stability(stability_run)["mu_min"]
-    results["port_bias_shift_pct"] = bias_shift_pct(ac_run, [sparam_run, stability_run])
+    results["port_bias_shift_pct"] = bias_shift_pct(runs["ac"], [runs["sparam"], runs["stability"]])
     results["power_mw"] = _echoed(sim.deck("power", tank, bias), "power_mw")
     results["tran_gain_db"] = figures.tran(sim.deck("tran", tank, bias))["gain_db"]
 
-    # every bias code must hold match and noise, so the far end of the DAC is shown too
+    # every bias code must hold match and noise, so both ends of the DAC are shown too
     for code in (BIAS_CODES[0], BIAS_CODES[-1]):
-        suffix = f"_b{code}"
-        results["gain_db" + suffix] = figures.ac(sim.deck("ac", tank, code))["gain_db"]
-        results["nf_db" + suffix] = figures.noise(sim.deck("noise", tank, code))["nf_db"]
-        results["s11_db" + suffix] = figures.sparam(sim.deck("sparam", tank, code))["s11_db"]
-        results["mu_min" + suffix] = figures.stability(sim.deck("stability", tank, code))["mu_min"]
+        figures_at = chosen if code == bias else small_signal(sim, tank, code)[0]
+        results.update((f"{name}_b{code}", figures_at[name]) for name in ("gain_db", "nf_db", "s11_db", "mu_min"))
     return results
 
 

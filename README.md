@@ -29,7 +29,7 @@ This page is also the macro's datasheet. Every circuit is hand-written SPICE on 
 
 ## Results
 
-All figures come from `signoff run signoff/ruddertune.toml` inside `.ci/run` on a clean clone of commit bc00c24, on the schematics with estimated wire loads. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
+All figures come from `signoff run signoff/ruddertune.toml` inside `.ci/run` on a clean clone of commit b0befdd, on the schematics with estimated wire loads. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|

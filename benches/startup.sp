@@ -5,7 +5,7 @@
 .param ramp_from=0 ramp_time=100n
 
 .control
-save v(xdut.gate) v(vdd)
+save v(xdut.gate)
 tran 1n 3u 0 2n
 set filetype=ascii
 write startup.raw time v(xdut.gate)

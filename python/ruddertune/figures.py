@@ -27,12 +27,12 @@ def ac(folder: Path) -> dict[str, float]:
 
 
 def tran(folder: Path) -> dict[str, float]:
-    plot = rf.find_plot(rf.read_raw(folder / "tran.raw"), rf.TRAN_PLOT)
+    plot = _plot(folder, "tran.raw", rf.TRAN_PLOT)
     return {"gain_db": rf.tone_gain_db(plot, source="vs")}
 
 
 def startup(folder: Path) -> dict[str, float]:
-    plot = rf.find_plot(rf.read_raw(folder / "startup.raw"), rf.TRAN_PLOT)
+    plot = _plot(folder, "startup.raw", rf.TRAN_PLOT)
     return {"settle_us": rf.settling_time(plot, "v(xdut.gate)") * 1e6}
 
 

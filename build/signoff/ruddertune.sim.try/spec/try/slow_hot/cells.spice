@@ -1,5 +1,0 @@
-* The cells of bench try
-* lna_decap
-.subckt lna_decap vdd gnd
-xc1 vdd gnd cap_cmim w=42u l=42u
-.ends lna_decap

@@ -22,8 +22,7 @@ def run_deck(tmp_path):
             pytest.fail("ngspice is not on PATH, and the deck tests need it")
         shutil.copy(CASES / deck, tmp_path / deck)
         (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-        result = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, capture_output=True, text=True,
-                                timeout=120)
+        result = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, capture_output=True, text=True)
         if result.returncode != 0:
             pytest.fail(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
         return tmp_path

@@ -30,7 +30,7 @@ the worst S11 in the band is -16.3 dB at typical and -13.9 dB at fast_cold
 Tank centred 15 MHz high
 ------------------------
 
-The bank's fixed capacitor was first sized in the tank bench against an
+The bank's fixed capacitor was first sized in the bank bench against an
 estimated 250 fF of drain, gate and wiring load. In the macro the peaks at tank
 codes 3 and 4 were 2442.7 and 2486.7 MHz (ac deck at both codes), so 2.45 GHz lay
 15 MHz below the midpoint. The real loads are about 17 fF lighter than the
@@ -41,7 +41,7 @@ Off bank branch loading the tank
 --------------------------------
 
 An off PMOS switch couples its drain to its gate through Cgd, and the gate sees
-only the 1 kohm pin drive. In the tank bench an off branch's Q fell from about
+only the 1 kohm pin drive. In the bank bench an off branch's Q fell from about
 220 to about 9, which would load the tank at every code that takes capacitors
 out. Each bank unit now has a 0.39 pF cmim from the switch gate to vdd, which
 holds the gate at RF ground.
@@ -69,7 +69,7 @@ Bank step wider than planned
 ----------------------------
 
 The plan asked for a step of 42 to 45 MHz a code. The binary bank gives 37 to
-51 MHz at typical (tank bench), because the frequency step for a fixed change of
+51 MHz at typical (bank bench), because the frequency step for a fixed change of
 capacitance grows as f cubed over the 2.31 to 2.62 GHz range, whatever the unit
 weights. We kept the binary bank and sized it for the mean step of 43 MHz. Half
 of the largest step is 25.5 MHz, which still leaves room for bias and drift in

@@ -9,11 +9,15 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv trim sim plots bias-sweep test signoff check clean
+.PHONY: venv trim sim plots bias-sweep crossings noise-rf test signoff check clean
 
+# The .pth puts python/ on the venv's path, so signoff's posts and commands find
+# the package without make's PYTHONPATH.
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(PYTHON) -c 'import os, site; print(os.path.relpath("python", site.getsitepackages()[0]))' \
+		> "$$($(PYTHON) -c 'import site; print(site.getsitepackages()[0])')/ruddertune.pth"
 	touch $@
 
 venv: $(VENV)/done
@@ -39,6 +43,32 @@ bias-sweep: venv
 		--out build/bias_sweep/slow_hot >> doc/records/bias_sweep.txt
 	signoff sim $(CONFIG) sparam noise --corner fast_cold --at tank_code=1 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt
+
+# short benches once at the crossings of benches/crossings.toml, failures recorded too
+CROSSINGS := cross_slow_cold,cross_fast_hot,cross_slow_bcs,cross_fast_wcs
+CROSSING_BENCHES := bias bank ac supply trim
+crossings: venv
+	mkdir -p doc/records
+	echo "# Made by make crossings (schematics): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $(CROSSINGS)" \
+		> doc/records/crossings.txt
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j 4 --corner $(CROSSINGS) \
+		--out build/crossings >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
+	cat build/crossings/spec/table.md >> doc/records/crossings.txt
+
+# NF with the kit's RF MOS model (rfmode = 1) on M1 and M2, beside the ordinary model,
+# on a copy of the schematics under build/rfmode
+RF_CORNERS := typical,slow_hot,slow_cold,fast_cold
+noise-rf: venv
+	rm -rf build/rfmode && mkdir -p build/rfmode/build doc/records
+	cp -r circuits benches signoff build/rfmode/
+	ln -s ../../venv build/rfmode/build/venv
+	sed -i -e '/^xm1 /s/$$/ rfmode=1/' -e '/^xm2 /s/$$/ rfmode=1/' build/rfmode/circuits/lna_amp.spice
+	echo "# Made by make noise-rf: NF at the nominal codes on the schematics, ordinary MOS model, then rfmode = 1 on M1 and M2" \
+		> doc/records/noise_rfmode.txt
+	signoff sim $(CONFIG) noise --schematic -j 4 --corner $(RF_CORNERS) --out build/noise_ordinary >> doc/records/noise_rfmode.txt
+	grep '^xm[12] ' build/rfmode/circuits/lna_amp.spice >> doc/records/noise_rfmode.txt
+	cd build/rfmode && signoff sim $(CONFIG) noise --schematic -j 4 --corner $(RF_CORNERS) --out ../noise_rfmode \
+		>> ../../doc/records/noise_rfmode.txt
 
 test: venv
 	$(PYTHON) -m pytest tests

@@ -1,21 +1,27 @@
-Tank block: load coil, lna_bank and lna_decap on the supply lead
+* ruddertune bank: peak of the tank impedance at each tank code, read at the core's tank pin
 .include circuits/coils.spice
-
-.param tank_code=4
+.param tank_code=4 bias_code=0
 .param bit0={floor(tank_code/1)-2*floor(tank_code/2)}
 .param bit1={floor(tank_code/2)-2*floor(tank_code/4)}
 .param bit2={floor(tank_code/4)-2*floor(tank_code/8)}
 
-* supply lead and decoupling
+* supply lead and reference
 vsupply supply 0 {vdd}
 llead supply lead 1n
 rlead lead vdd 0.5
-xdecap vdd 0 lna_decap
+iiref vdd iref 100u
 
-* tank
-xcoil tank vdd coil_load
-cloads tank 0 250f
-xbank tank t0 t1 t2 vdd lna_bank
+* core biased at bias code 0, with its coils, loads and supply blocks
+xcore rfin src tank iref 0 0 0 0 t0 t1 t2 vbn vddf vdd 0 lna_core
+rsource rfs 0 50
+lg rfs lg_mid 9.1n
+rlg lg_mid rfin {15.394e9*9.1n/30}
+xls src 0 coil_ls
+xload tank vdd coil_load
+xbuffer tank out vbn vdd 0 lna_buffer
+cmixer out 0 150f
+xfilter vdd vddf 0 lna_filter
+xdecap vdd 0 lna_decap
 iprobe 0 tank dc 0 ac 1
 
 * trim pins
@@ -25,12 +31,6 @@ vtrim2 level2 0 {vdd*bit2}
 rtrim0 level0 t0 1k
 rtrim1 level1 t1 1k
 rtrim2 level2 t2 1k
-
-* one weight-1 branch, on, on its own supply
-vunitsupply unitsupply 0 {vdd}
-vunit unit 0 dc {vdd} ac 1
-xunit unit unitgate unitsupply lna_bank_unit
-runitgate unitgate 0 1k
 
 .control
 let code = 0
@@ -66,9 +66,5 @@ end
 echo "step_min_mhz = $&step_min"
 echo "step_max_mhz = $&step_max"
 
-ac lin 1 2.45e9 2.45e9
-let admittance = -i(vunit)
-let q_branch = imag(admittance) / real(admittance)
-echo "q_branch_min = $&q_branch"
 .endc
 .end

@@ -5,9 +5,9 @@
 .param ramp_from=0 ramp_time=100n
 
 .control
-save v(xdut.gate)
+save v(xdut.xcore.gate)
 tran 1n 3u 0 2n
 set filetype=ascii
-write startup.raw time v(xdut.gate)
+write startup.raw time v(xdut.xcore.gate)
 .endc
 .end

@@ -7,11 +7,11 @@
 .csparam supply_v = {vdd}
 
 .control
-save v(out) v(xdut.gate) vsup#branch
+save v(out) v(xdut.xcore.gate) vsup#branch
 
 * the gate bias settles over microseconds, so start from the operating point
 tran 2p 25n 0 2p
-meas tran vgate_v find v(xdut.gate) at=0
+meas tran vgate_v find v(xdut.xcore.gate) at=0
 let vs = tone_amp*sin(2*pi*2.45e9*time)
 set filetype=ascii
 write tran.raw time v(out) vs

@@ -104,7 +104,7 @@ xptrep4 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 * about 2.5 % from code 0 to code 15.
 xrep1 drep rep gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ one of the 60 M1 fingers, so M1 runs at 30 I_B
 xrep2 drep rep gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrshift rep drep gnd rppd w=2u l=5.2u    $ about 700 ohm, near 1/gm of the replica
+xrshift rep drep gnd rppd w=2u l=18u    $ about 2.2 kohm: the replica Vds falls with the code as the cascode node does
 xcrep rep gnd cap_cmim w=50u l=50u    $ 3.75 pF, settles rep in about 5 ns
 xriso rep gate gnd rppd w=0.5u l=45u    $ 23 kohm, 100 to 150 ns with 4.45 to 6.45 pF on the gate
 

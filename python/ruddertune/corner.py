@@ -62,10 +62,22 @@ def netlist() -> str:
     for cell in library["cells"]:
         path = ROOT / library["schematic"].format(cell=cell)
         try:
-            parts.append(path.read_text())
+            text = path.read_text()
         except OSError as error:
             raise CornerError(f"{path}: {error}") from None
+        parts.append(_absolute_includes(text, path.parent))
     return "\n".join(parts)
+
+
+def _absolute_includes(text: str, folder: Path) -> str:
+    """Rewrites a cell file's relative .include lines, which the netlist's own folder cannot resolve."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            line = f".include {folder / words[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def prepare(name: str, folder: Path) -> tuple[Path, Path]:

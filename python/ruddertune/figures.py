@@ -33,7 +33,7 @@ def tran(folder: Path) -> dict[str, float]:
 
 def startup(folder: Path) -> dict[str, float]:
     plot = _plot(folder, "startup.raw", rf.TRAN_PLOT)
-    return {"settle_us": rf.settling_time(plot, "v(xdut.gate)") * 1e6}
+    return {"settle_us": rf.settling_time(plot, "v(xdut.xcore.gate)") * 1e6}
 
 
 def noise(folder: Path) -> dict[str, float]:

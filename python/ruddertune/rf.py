@@ -342,10 +342,11 @@ def supply_rejection_db(signal: Plot, supply: Plot, frequency: float = CARRIER, 
 
 def noise_figure_db(noise: Plot, ac: Plot, frequency: float = CARRIER, source_resistance: float = 50.0,
                     out: str = "v(out)", source: str = "v(src)") -> float:
-    """Noise figure from a .noise run with a noiseless source resistor.
+    """Noise figure from a .noise run whose source resistance makes no noise.
 
-    The deck must set noisy=0 on the source resistor, so the output spectrum
-    holds every other contribution. `ac` gives the transfer from the
+    The decks drive the input from an ngspice port (a voltage source with
+    portnum and z0), whose 50 ohm is noiseless in .noise, so the output
+    spectrum holds every other contribution. `ac` gives the transfer from the
     source's EMF to the same output.
     """
     spectrum = np.real(noise["onoise_spectrum"])

@@ -51,7 +51,7 @@ crossings: venv
 	mkdir -p doc/records
 	echo "# Made by make crossings (schematics): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $(CROSSINGS)" \
 		> doc/records/crossings.txt
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j 4 --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j 2 --corner $(CROSSINGS) \
 		--out build/crossings >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
 	cat build/crossings/spec/table.md >> doc/records/crossings.txt
 
@@ -65,9 +65,9 @@ noise-rf: venv
 	sed -i -e '/^xm1 /s/$$/ rfmode=1/' -e '/^xm2 /s/$$/ rfmode=1/' build/rfmode/circuits/lna_amp.spice
 	echo "# Made by make noise-rf: NF at the nominal codes on the schematics, ordinary MOS model, then rfmode = 1 on M1 and M2" \
 		> doc/records/noise_rfmode.txt
-	signoff sim $(CONFIG) noise --schematic -j 4 --corner $(RF_CORNERS) --out build/noise_ordinary >> doc/records/noise_rfmode.txt
+	signoff sim $(CONFIG) noise --schematic -j 2 --corner $(RF_CORNERS) --out build/noise_ordinary >> doc/records/noise_rfmode.txt
 	grep '^xm[12] ' build/rfmode/circuits/lna_amp.spice >> doc/records/noise_rfmode.txt
-	cd build/rfmode && signoff sim $(CONFIG) noise --schematic -j 4 --corner $(RF_CORNERS) --out ../noise_rfmode \
+	cd build/rfmode && signoff sim $(CONFIG) noise --schematic -j 2 --corner $(RF_CORNERS) --out ../noise_rfmode \
 		>> ../../doc/records/noise_rfmode.txt
 
 test: venv

@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv trim sim plots bias-sweep crossings noise-rf test signoff check clean
+.PHONY: venv layout extract trim sim plots bias-sweep crossings noise-rf test signoff check clean
 
 # The .pth puts python/ on the venv's path, so signoff's posts and commands find
 # the package without make's PYTHONPATH.
@@ -22,8 +22,17 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
+# The core is drawn with the kit's PCells, which need KLayout's own Python.
+layout:
+	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/core.py
+
+# the extracted core that make trim simulates, as signoff does
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+
 # the main job: trim at one corner on its own, nominal die only
-trim: venv
+trim: venv extract
 	$(PYTHON) -m ruddertune.trim --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=ac CORNER=slow_hot
@@ -70,11 +79,13 @@ noise-rf: venv
 	cd build/rfmode && signoff sim $(CONFIG) noise --schematic -j 2 --corner $(RF_CORNERS) --out ../noise_rfmode \
 		>> ../../doc/records/noise_rfmode.txt
 
-test: venv
+test: venv extract
 	$(PYTHON) -m pytest tests
 
-signoff: venv
-	signoff run $(CONFIG)
+# every configuration, whole; one that fails does not stop the others
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: venv layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -75,3 +75,30 @@ weights. We kept the binary bank and sized it for the mean step of 43 MHz. Half
 of the largest step is 25.5 MHz, which still leaves room for bias and drift in
 the fpeak row's 50 MHz. A segmented bank would need more pins and is not taken
 up in this cut.
+
+DAC error at the core's pins
+----------------------------
+
+Once the bias bench read M1's current through lna_core with its coils, decoupling
+and loads, the DAC error rose to 9.6 % with the 700 ohm shift resistor (rppd,
+l = 5.2 um). At the core's pins the cascode node sits lower than in the old
+bench, whose M1 stood alone, so the replica's drain had to come down further
+with the code. A longer shift resistor (l = 18 um, about 2.2 kohm) matches the
+slope again. The bias bench at the core's pins then gave 1.11 % (typical),
+0.36 % (slow_hot), 0.99 % (slow_cold) and 2.11 % (fast_cold), on the schematics.
+
+DAC error at the fast crossings
+-------------------------------
+
+`make crossings` (doc/records/crossings.txt) gave a DAC error of 10.5 % at fast
+MOS, 85 C and 1.08 V, 15.9 % at fast MOS with wcs passives, and 2.8 % at slow
+MOS with bcs passives, up to 18.7 % over mismatch. The other rows held there.
+A probe at fast MOS with wcs passives showed the cause. The shift resistor drops
+the replica's drain from 0.26 V at code 0 to 0.10 V at code 15, so the replica
+enters triode, while M1's drain only moves from 0.63 to 0.52 V. M1's current
+then runs from 3.83 to 8.61 mA against the ideal 7.42 mA. The shift matches
+M1's drain slope at the typical corner only, because it tracks the current
+while M1's drain follows the cascode's gate and threshold. Holding the
+replica's drain at M1's drain needs a level shifter or a cascoded replica, for
+which 1.08 V leaves little headroom. The case stands in the pending list as
+crossings_dac.

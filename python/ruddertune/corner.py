@@ -57,10 +57,16 @@ def header(name: str) -> str:
 
 
 def netlist() -> str:
-    library = _configuration()["library"]
+    """The cells as signoff simulates them: a drawn cell as its extraction, the rest as schematics."""
+    config = _configuration()
+    library = config["library"]
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
     parts = []
     for cell in library["cells"]:
-        path = ROOT / library["schematic"].format(cell=cell)
+        if cell in drawn:
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        else:
+            path = ROOT / library["schematic"].format(cell=cell)
         try:
             text = path.read_text()
         except OSError as error:

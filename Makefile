@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv layout extract trim sim plots bias-sweep crossings noise-rf test signoff check clean
+.PHONY: venv layout extract rules trim sim plots bias-sweep crossings noise-rf test signoff check clean
 
 # The .pth puts python/ on the venv's path, so signoff's posts and commands find
 # the package without make's PYTHONPATH.
@@ -30,6 +30,10 @@ layout:
 # the extracted core that make trim simulates, as signoff does
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
+
+# LU.b and wide-line spacing on the drawn core, figures of record
+rules: venv layout
+	$(PYTHON) layout/rules.py build/layout/lna_core.gds
 
 # the main job: trim at one corner on its own, nominal die only
 trim: venv extract
@@ -87,7 +91,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: venv layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build

@@ -1,13 +1,15 @@
 * ruddertune core: voltage gain at 2.45 GHz at the nominal codes
+.include circuits/lna_buffer.spice
+.include circuits/lna_filter.spice
+.include circuits/lna_decap.spice
 .include circuits/ruddertune.spice
 .include benches/board.spice
 .param tank_code=4 bias_code=0
 .param rf_ac=1
 
 .control
-ac lin 1 2.45g 2.45g
+ac lin 3 2.44g 2.46g
 * the port's EMF is rf_ac = 1, so the gain is |v(out)|
-let gain_db = vdb(out)[0]
-echo "gain_db = $&gain_db"
+meas ac gain_db find vdb(out) at=2.45g
 .endc
 .end

@@ -798,7 +798,20 @@ CUT = {"Cont": 15.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia
 TOPMETAL1_THICKNESS = 2.0
 
 
-def gate_feed(ly, amp):
+def gate_fingers(netlist):
+    """M1's fingers in an extracted netlist: the devices whose gate is the net gate."""
+    try:
+        lines = open(netlist).read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"core: {error}")
+    fingers = sum(1 for line in lines
+                  if line.upper().startswith("X") and "sg13_lv_nmos" in line and line.split()[2] == "gate")
+    if fingers == 0:
+        raise SystemExit(f"core: no device with its gate on net gate in {netlist}")
+    return fingers
+
+
+def gate_feed(ly, amp, fingers):
     """M1's gate feed in ohm, from the farthest Cb plate to the fingers' contacts; the fingers' own poly apart."""
     m1_left = finger_x(M1_X, 1) - 0.15
     m1_right = finger_x(M1_X, M1_FINGERS - 2) + 0.15
@@ -820,7 +833,6 @@ def gate_feed(ly, amp):
     strap = (m1_right - m1_left) / (GATE_STRAP[1] - GATE_STRAP[0]) * stack_sheet / 3
 
     # poly from the active edge through the endcap to the bar's contacts, every finger in parallel
-    fingers = M1_FINGERS - 2
     poly = (0.07 / 0.13 + 0.20 / PITCH) * SHEET["GatPoly"] / fingers
     finger = 4.0 / 0.13 * SHEET["GatPoly"] / 3 / fingers
     return bus + drop + cuts + strap + poly, finger
@@ -835,6 +847,7 @@ def strap_inductance_nh(length, width):
 def main():
     parser = argparse.ArgumentParser(description="Draws lna_core into build/layout/lna_core.gds.")
     parser.add_argument("--figures", action="store_true", help="print the layout figures only")
+    parser.add_argument("--netlist", help="extracted lna_core, whose gate fingers the gate feed counts")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "layout", "lna_core.gds"))
     args = parser.parse_args()
 
@@ -845,11 +858,14 @@ def main():
     if x1 < 0 or y1 < 0 or x2 > CORE_WIDTH or y2 > CORE_HEIGHT:
         raise SystemExit(f"core: drawing {x1, y1, x2, y2} leaves the outline {CORE_WIDTH} x {CORE_HEIGHT}")
 
-    feed, finger = gate_feed(ly, amp)
+    # without an extraction the feed counts the drawn fingers
+    fingers = gate_fingers(args.netlist) if args.netlist else M1_FINGERS - 2
+    feed, finger = gate_feed(ly, amp, fingers)
     length = AMP_AT[1] + ROW + sum(SOURCE_BAND) / 2
     width = SRC_PIN_X[1] - SRC_PIN_X[0]
     print(f"core_width_um = {CORE_WIDTH:g}")
     print(f"core_height_um = {CORE_HEIGHT:g}")
+    print(f"gate_fingers = {fingers}")
     print(f"gate_feed_ohm = {feed:.2f}")
     print(f"gate_finger_ohm = {finger:.2f}")
     print(f"source_strap_length_um = {length:.1f}")

@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv layout extract rules trim sim plots bias-sweep crossings noise-rf test signoff check clean
+.PHONY: venv layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf test signoff check clean
 
 # The .pth puts python/ on the venv's path, so signoff's posts and commands find
 # the package without make's PYTHONPATH.
@@ -26,6 +26,10 @@ venv: $(VENV)/done
 layout:
 	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/core.py
+
+# the datasheet's picture of the core
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 # the extracted core that make trim simulates, as signoff does
 extract: layout

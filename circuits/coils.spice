@@ -8,8 +8,11 @@ cwind p n {cw}
 .ends coil
 
 * degeneration coil under M1's source
+* The core's source strap (TopMetal1, 15.0 um long and 31.92 um wide, as layout/core.py
+* prints it) adds 3.4 pH by Grover's formula for a flat strap. Extraction gives no inductance.
 .subckt coil_ls p n
-x1 p n coil l=1.2n q=10 cw=5f
+lstrap p strap 3.4p
+x1 strap n coil l=1.2n q=10 cw=5f
 .ends coil_ls
 
 * tank coil from the tank to the tank supply node

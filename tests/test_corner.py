@@ -29,8 +29,22 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
 
 def test_netlist_holds_every_block():
     text = corner.netlist()
-    for cell in ("lna_amp", "lna_bias", "lna_bank", "lna_buffer", "lna_filter", "lna_decap"):
+    for cell in ("lna_core", "lna_buffer", "lna_filter", "lna_decap"):
         assert f".subckt {cell} " in text
+
+
+def test_drawn_core_comes_extracted():
+    text = corner.netlist()
+    assert "extracted by Magic" in text or "xamp_cas" in text
+    assert ".subckt lna_amp " not in text
+
+
+def test_drawn_cell_without_extraction_fails(monkeypatch):
+    config = {"library": {"cells": ["nocell"], "schematic": "circuits/{cell}.spice"},
+              "cell": [{"name": "nocell", "layout": "build/layout/nocell.gds"}]}
+    monkeypatch.setattr(corner, "_configuration", lambda: config)
+    with pytest.raises(corner.CornerError, match="extracted/nocell.spice"):
+        corner.netlist()
 
 
 def test_trim_without_a_corner_fails(monkeypatch, capsys):

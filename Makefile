@@ -86,6 +86,11 @@ noise-rf: venv
 	grep '^xm[12] ' build/rfmode/circuits/lna_amp.spice >> doc/records/noise_rfmode.txt
 	cd build/rfmode && signoff sim $(CONFIG) noise --schematic -j 2 --corner $(RF_CORNERS) --out ../noise_rfmode \
 		>> ../../doc/records/noise_rfmode.txt
+	echo "# M1 alone at the typical corner, benches/m1_gate.sp: real part of the gate impedance at 2.45 GHz" \
+		>> doc/records/noise_rfmode.txt
+	$(PYTHON) -c 'from pathlib import Path; from ruddertune import corner; corner.prepare("typical", Path("build/m1_gate"))'
+	cp benches/m1_gate.sp build/m1_gate/
+	cd build/m1_gate && ngspice -b m1_gate.sp 2>&1 | grep 'rg_ohm' >> ../../doc/records/noise_rfmode.txt
 
 test: venv extract
 	$(PYTHON) -m pytest tests

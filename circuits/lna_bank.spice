@@ -9,7 +9,7 @@ xgate gate vdd cap_cmim w=16u l=16u    $ 0.39 pF, 170 ohm at 2.45 GHz against th
 .ends lna_bank_unit
 
 .subckt lna_bank tank t0 t1 t2 vdd
-xfixed tank vdd cap_cmim w=22.48u l=22.48u    $ 0.76 pF, puts 2.45 GHz midway between codes 3 and 4 in the macro
+xfixed tank vdd cap_cmim w=21.52u l=21.52u    $ 0.70 pF, puts 2.45 GHz midway between codes 3 and 4 with the core extracted
 
 * weight 1
 xunit0 tank t0 vdd lna_bank_unit

@@ -24,7 +24,8 @@ First review
      - serious
      - The resonance uses Cb in series with C_g = Cgs + 2 Cgd + wiring, with
        the kit's capacitance per um. Cb is 5 pF in five 1 pF plates, Ls is
-       1.2 nH and Lg 9.1 nH.
+       1.2 nH. Lg was 9.1 nH on the schematics and is 7.5 nH with the core
+       extracted (doc/failures.rst).
      - sparam deck at the typical corner, rows s11 and s11_b15 at every corner
    * - R2
      - The rule "lowest bias code with 16 dB" took the DAC's floor, where match
@@ -125,3 +126,116 @@ Second review
 Checked and found sound: the bias stack's headroom at 1.08 V and code 15, the
 follower into 150 fF, and the loop of the supply lead with the decoupling near
 700 MHz.
+
+Review of the first landing
+---------------------------
+
+The first landing, with every block as transistors and every row on the
+schematics, was read as at a design review: its netlists, operating points,
+waveforms and sign-off report, against a hand analysis of the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The trim always returns bias code 0, because the gain at code 0 is
+       26.5 to 28.0 dB against the procedure's 16 dB floor, so the input stage
+       spends power that nothing needs.
+     - moderate, deferred
+     - Re-ranging the base current, Ls and the tank is left until the
+       specification stands.
+     - the chosen bias code printed by the trim bench at every corner, and the
+       power row
+   * - L2
+     - The input match leans on the cascode node, whose swing multiplies M1's
+       Cgd at the gate. S11 at code 15 was -10.9 dB at fast_cold on the
+       schematics, and extraction adds capacitance there.
+     - moderate
+     - The s11_b15 row runs on the extracted core at every corner. It reads
+       -12.28 to -11.36 dB there, so the cascode was not resized.
+     - rows s11 and s11_b15 on the extracted core
+   * - L3
+     - With rfmode = 0 the kit's model gives M1 almost no gate resistance, so
+       the NF is optimistic.
+     - moderate
+     - ``make noise-rf`` runs the noise deck once with rfmode = 1 on M1 and M2
+       and records both NFs in doc/records/noise_rfmode.txt. The datasheet's
+       NF comes from the ordinary model, and says so.
+     - that recorded run, and the gate_feed row of signoff/lna_core.toml
+   * - L4
+     - A bench could not run under ``signoff sim`` alone, because the posts
+       imported the package that only ``make sim`` put on the path.
+     - minor
+     - The venv holds a .pth file that puts python/ on its path.
+     - ``signoff sim signoff/ruddertune.toml ac --corner typical`` after
+       ``make venv layout``
+   * - L5
+     - rf.py's noise docstring described a noiseless resistor that the decks
+       do not use.
+     - minor
+     - The docstring says that the source is an ngspice port, which is
+       noiseless by itself.
+     - reading python/ruddertune/rf.py
+
+The rfmode = 1 run needs a word. It gave an NF of 3.36 dB at typical against
+1.11 dB with the ordinary model, and 3.91 dB at slow_hot. The kit's RF
+parameter set adds a fixed gate resistance of 40 ohm a device (``rgo`` in the
+PSP parameters of sg13_lv_nmos), which does not scale with the finger count.
+That is the gate of the kit's RF test device, not of our M1, whose 60 fingers
+are strapped in metal with a contact at every finger pair. The drawn feed
+computes to 0.83 ohm (gate_feed row), and the fingers' own poly, contacted at
+one end, adds 1.20 ohm, which neither model run holds. About 2 ohm in series
+costs roughly 0.1 dB of NF, so we take the ordinary model's NF plus that
+allowance as the better estimate.
+
+Review of the drawn core plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One model card per corner cannot serve both the trim at 1.2 V and
+       27 C and the rows at the corner's own supply and temperature.
+     - serious
+     - Two cards per corner, one for each condition.
+     - not built yet: waits for the model (pending as model)
+   * - C2
+     - The extracted core is one flat subcircuit, so benches that
+       instantiated lna_bias or lna_bank could not run on it.
+     - serious
+     - The bias and bank benches instantiate lna_core whole with its coils,
+       decoupling and loads, and read their figures at the core's pins.
+     - rows dac_error, dac_monotonic and their mismatch rows, run on the
+       extracted core in signoff/ruddertune.toml
+   * - C3
+     - A fault planted in a core block's schematic reaches no simulation once
+       the core is extracted.
+     - moderate
+     - The circuit fault swaps the buffer's ports at the top level, and the
+       core's fault is a patch to layout/core.py.
+     - the faults check of both configurations
+       (tests/faults/buffer_ports_swapped.patch and
+       tests/faults/tank_riser_short.patch)
+   * - C4
+     - Capacitance-only extraction shows no gate resistance, and a poly bar
+       fed from one end would put over 100 ohm in series with the gate.
+     - serious
+     - M1's fingers are strapped in metal with two contacts each, under a
+       Metal1 to Metal5 strap fed by TopVia1 from the Cb bus. layout/core.py
+       prints the feed from its squares and contacts, and the source strap's
+       3.4 pH is added to the Ls model.
+     - row gate_feed (0.83 ohm, at most 2) and the strap line in
+       circuits/coils.spice

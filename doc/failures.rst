@@ -102,3 +102,18 @@ while M1's drain follows the cascode's gate and threshold. Holding the
 replica's drain at M1's drain needs a level shifter or a cascoded replica, for
 which 1.08 V leaves little headroom. The case stands in the pending list as
 crossings_dac.
+
+Match and tank centred low on the extracted core
+------------------------------------------------
+
+The first run of signoff/ruddertune.toml on the extracted core met every row,
+but the slow corners chose tank code 7, the top of the bank, and the worst S11
+after trim was -10.2 dB at slow_hot against -14.3 dB on the schematics. The
+core's wiring adds about 64 fF on the tank, which moved the untrimmed peak at
+typical from 2472 to 2416 MHz, and about 130 fF on the gate and RFIN (77 fF of
+it on the TopMetal1 bus from the Cb plates), which moved the match down. The
+fixed bank plate went from 0.76 to 0.70 pF (22.48 to 21.52 um), which put the
+untrimmed peak back at 2471 MHz. A sweep of Lg with the sparam deck at the trim
+codes (typical, slow_hot and fast_cold, bias codes 0 and 15) found the best
+worst-case S11 near 7.8 nH, and we took the stock 7.5 nH: -16.5 dB or better
+at those points, against -11.0 dB with 9.1 nH.

@@ -689,8 +689,8 @@ def draw_bank(ly):
     # every bottom plate sees the same tank edges and the stub adds little to unit 0.
     rect(region, ly, "TopMetal1", BANK_TANK_SOUTH[0], 0.0, BANK_TANK_SOUTH[1], 2.0)
     rect(region, ly, "TopMetal1", columns[0] - 9.1, 2.0, 135.0, 10.375)
-    place(region, device(ly, "cmim", w="22.48u", l="22.48u"), 128.5, 3.6)
-    rect(region, ly, "TopMetal1", BANK_TANK_NORTH[0], 25.0, BANK_TANK_NORTH[1], BANK_HEIGHT)
+    place(region, device(ly, "cmim", w="21.52u", l="21.52u"), 128.5, 3.6)
+    rect(region, ly, "TopMetal1", BANK_TANK_NORTH[0], 20.0, BANK_TANK_NORTH[1], BANK_HEIGHT)
 
     # gate lines under the gate plates, risers to the north edge
     for weight, y in BANK_LINE_Y.items():

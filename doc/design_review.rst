@@ -157,8 +157,9 @@ waveforms and sign-off report, against a hand analysis of the typical corner.
        Cgd at the gate. S11 at code 15 was -10.9 dB at fast_cold on the
        schematics, and extraction adds capacitance there.
      - moderate
-     - The s11_b15 row runs on the extracted core at every corner. It reads
-       -12.28 to -11.36 dB there, so the cascode was not resized.
+     - The s11_b15 row runs on the extracted core at every corner. In the CI
+       run of commit 5d810ef, with Lg 7.5 nH, it reads -18.41 to -18.04 dB
+       there, so it nowhere passes -10 dB and the cascode was not resized.
      - rows s11 and s11_b15 on the extracted core
    * - L3
      - With rfmode = 0 the kit's model gives M1 almost no gate resistance, so

@@ -30,38 +30,44 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 
 ## Results
 
-All figures come from `signoff run signoff/ruddertune.toml` inside `.ci/run` on a clean clone of commit b0befdd, on the schematics with estimated wire loads. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5d810ef, which ran `make check` (`signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 3 min 51 s on 8 cores. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that layout/core.py drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
 
-| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Tank and bias codes chosen | | 3, 0 | 5, 0 | 5, 0 | 1, 0 |
-| Voltage gain at 2.45 GHz (dB) | at least 15 | 27.09 | 26.46 | 27.24 | 27.96 |
-| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 27.08 | 26.45 | 27.23 | 27.96 |
-| Voltage gain over 10 mismatch samples, worst (dB) | at least 15 | 26.97 | | | |
-| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 1.16 | 1.44 | 1.00 | 0.92 |
-| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -14.3 | -15.8 | -15.7 | -13.7 |
-| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 20.6 | 16.8 | 11.2 | 1.3 |
-| Supply rejection at 2.45 GHz (dB) | at least 20 | 50.4 | 50.3 | 50.9 | 49.6 |
-| Least mu, 0.1 to 10 GHz | above 1 | 2.50 | 2.49 | 2.49 | 2.45 |
-| Supply power (mW) | at most 11 at typical | 7.01 | 5.51 | 5.29 | 8.75 |
-| Model against transistors (dB) | at most 1 | pending | pending | pending | pending |
-| Peak-gain frequency untrimmed, nominal codes (MHz) | reported | 2472 | 2388 | 2392 | 2570 |
-| Untrimmed transient gain, nominal codes (dB) | at least 15 | 27.30 | | | |
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| Tank and bias codes chosen | | 3, 0 | 5, 0 | 5, 0 | 1, 0 | extracted core |
+| Voltage gain at 2.45 GHz (dB) | at least 15 | 26.91 | 26.23 | 27.10 | 27.75 | extracted core |
+| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 26.90 | 26.22 | 27.09 | 27.75 | extracted core |
+| Voltage gain over 10 mismatch samples, worst (dB) | at least 15 | 26.74 | | | | extracted core |
+| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 1.09 | 1.37 | 0.95 | 0.87 | extracted core |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -18.4 | -16.5 | -17.1 | -17.7 | extracted core |
+| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 13.9 | 10.7 | 4.4 | 5.0 | extracted core |
+| Supply rejection at 2.45 GHz (dB) | at least 20 | 49.0 | 48.7 | 49.4 | 48.4 | extracted core |
+| Least mu, 0.1 to 10 GHz | above 1 | 2.50 | 2.49 | 2.49 | 2.45 | extracted core |
+| Supply power at 1.2 V, 27 C (mW) | at most 11 at typical | 7.43 | | | | extracted core |
+| Model against transistors (dB) | at most 1 | pending | pending | pending | pending | |
+| Peak-gain frequency untrimmed, nominal codes (MHz) | reported | 2478 | 2395 | 2400 | 2573 | extracted core |
+| Untrimmed transient gain, nominal codes (dB) | at least 15 | 27.01 | | | | extracted core |
 
-The project's own rows hold every bias code, not only the one the trim picks:
+The project's own rows hold every bias code, not only the one the trim picks, and the core on its own:
 
-| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| DAC error over the 16 codes, bias bench (%) | at most 3 | 1.03 | 1.00 | 0.88 | 1.29 |
-| Smallest DAC step, share of one ideal step (%) | at least 50 | 94.9 | 92.9 | 96.4 | 94.7 |
-| Voltage gain at bias code 15 (dB) | at least 15 | 28.47 | 27.87 | 28.66 | 29.21 |
-| Noise figure at bias code 15 (dB) | at most 3.5 | 0.97 | 1.21 | 0.84 | 0.79 |
-| Worst S11 at bias code 15 (dB) | at most -8 | -11.2 | -12.7 | -12.1 | -10.9 |
-| Least mu at bias code 15 | above 1 | 2.51 | 2.49 | 2.49 | 2.45 |
-| Move of OUT's bias and supply current with port 2 on (%) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 |
-| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.68 | 0.81 | 0.80 | 0.57 |
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| DAC error over the 16 codes, bias bench (%) | at most 3 | 1.11 | 0.36 | 0.99 | 2.11 | extracted core |
+| DAC error over 10 mismatch samples, worst (%) | at most 3 | 2.07 | | | | extracted core |
+| Smallest DAC step, share of one ideal step (%) | at least 50 | 96.2 | 98.8 | 101.0 | 93.2 | extracted core |
+| Smallest DAC step over 10 mismatch samples (%) | at least 50 | 88.9 | | | | extracted core |
+| Voltage gain at bias code 15 (dB) | at least 15 | 28.57 | 27.83 | 28.67 | 29.24 | extracted core |
+| Noise figure at bias code 15 (dB) | at most 3.5 | 0.87 | 1.11 | 0.77 | 0.70 | extracted core |
+| Worst S11 at bias code 15 (dB) | at most -8 | -18.4 | -18.3 | -18.4 | -18.0 | extracted core |
+| Least mu at bias code 15 | above 1 | 2.50 | 2.48 | 2.48 | 2.46 | extracted core |
+| Move of OUT's bias and supply current with port 2 on (%) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | extracted core |
+| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.70 | 0.83 | 0.81 | 0.58 | extracted core |
+| Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 20.98 | 19.37 | 20.28 | 20.00 | extracted core |
+| M1's gate feed (ohm) | at most 2 | 0.83 | | | | the drawing, layout/core.py |
 
-The model row is not measured because the Verilog-A model is not built yet; it stands in signoff/pending, so the run ends in SIGNOFF OPEN.
+signoff/lna_core.toml ends in SIGNOFF PASS: the kit's DRC, LVS and extraction pass on the core, core_gain and gate_feed are met, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. The core's area is 47020 um2. signoff/ruddertune.toml ends in SIGNOFF OPEN: every row is met except the model row, which is not measured because the Verilog-A model is not built yet, and the planted circuit fault (the buffer's ports swapped at the top level) is caught. In that run the lock comparison printed N/A, because the clone had no locked limits beside it.
+
+`make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.20 um on Metal3 and 1.00 um on Metal5. No Metal1, Metal2 or Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound.
 
 ## Set-up
 
@@ -102,7 +108,7 @@ layout/rules.py (`make rules`) measures two of the kit's rules on the GDS as fig
 | OUT | output | buffer output into the mixer's 150 fF, DC level 0.37 to 0.65 V over the corners |
 | IREF | input | 100 uA reference current into the pin |
 | T0, T1, T2 | input | tank code, T0 the LSB; a high bit takes its capacitors out, so the peak rises with the code |
-| B0 to B3 | input | bias code, B0 the LSB; M1 carries 30 IREF (16 + B) / 16, 3.0 mA at code 0 |
+| B0 to B3 | input | bias code, B0 the LSB; M1 carries about 30 IREF (16 + B) / 16, 3.28 mA at code 0 at the typical corner and 2.63 to 3.73 mA over the corners (bias bench, extracted core) |
 | VDD | supply | 1.08 to 1.32 V, shared with baseband logic |
 | GND | ground | |
 

@@ -155,3 +155,14 @@ untrimmed peak back at 2471 MHz. A sweep of Lg with the sparam deck at the trim
 codes (typical, slow_hot and fast_cold, bias codes 0 and 15) found the best
 worst-case S11 near 7.8 nH, and we took the stock 7.5 nH: -16.5 dB or better
 at those points, against -11.0 dB with 9.1 nH.
+
+Layout bench racing in the kit's PCell library
+----------------------------------------------
+
+A clean-clone run of `make check` failed the gate_feed row at one corner: the
+layout bench, which signoff runs at the four corners at once, stopped while
+importing the kit's PCell library with a missing /tmp/pnpMPA_code_pre.py. The
+library writes each preprocessed PCell module into the temp folder under a
+fixed name and removes it after loading, so two runs side by side remove each
+other's files. layout/core.py now gives each run a temp folder of its own
+before it imports the library; six runs side by side then all passed.

@@ -1,8 +1,11 @@
 """lna_core drawn with the kit's SG13_dev PCells: input stage, bias array and cap bank."""
 import argparse
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if "PDK_ROOT" not in os.environ:
@@ -10,6 +13,13 @@ if "PDK_ROOT" not in os.environ:
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 sys.path[:0] = [os.path.join(PDK, "libs.tech/klayout/python"),
                 os.path.join(PDK, "libs.tech/klayout/python/pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes each preprocessed module into the temp folder under
+# a fixed name and removes it after loading, so runs side by side (signoff runs the
+# layout bench at every corner at once) race on those files. Each run takes a
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library

@@ -158,7 +158,7 @@ waveforms and sign-off report, against a hand analysis of the typical corner.
        schematics, and extraction adds capacitance there.
      - moderate
      - The s11_b15 row runs on the extracted core at every corner. In the CI
-       run of commit 5d810ef, with Lg 7.5 nH, it reads -18.41 to -18.04 dB
+       run of commit 0d5bd24, with Lg 7.5 nH, it reads -18.41 to -18.04 dB
        there, so it nowhere passes -10 dB and the cascode was not resized.
      - rows s11 and s11_b15 on the extracted core
    * - L3
@@ -184,8 +184,10 @@ waveforms and sign-off report, against a hand analysis of the typical corner.
        noiseless by itself.
      - reading python/ruddertune/rf.py
 
-The rfmode = 1 run needs a word. It gave an NF of 3.36 dB at typical against
-1.11 dB with the ordinary model, and 3.91 dB at slow_hot. The kit's RF
+The rfmode = 1 run needs a word. ``make noise-rf`` on the schematics with
+Lg 7.5 nH gave an NF of 3.45 dB at typical against 1.17 dB with the ordinary
+model, and 4.00 dB at slow_hot, which would miss the specification's 3.5 dB
+there. The kit's RF
 parameter set adds a fixed gate resistance of 40 ohm a device (``rgo`` in the
 PSP parameters of sg13_lv_nmos), which does not scale with the finger count.
 That is the gate of the kit's RF test device, not of our M1, whose 60 fingers

@@ -30,7 +30,7 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 5d810ef, which ran `make check` (`signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 3 min 51 s on 8 cores. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that layout/core.py drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 0d5bd24, which ran `make check` (`signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 4 min 9 s on 8 cores. An earlier clean-clone run of commit 5d810ef gave the same figures. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that layout/core.py drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -47,6 +47,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 5d
 | Model against transistors (dB) | at most 1 | pending | pending | pending | pending | |
 | Peak-gain frequency untrimmed, nominal codes (MHz) | reported | 2478 | 2395 | 2400 | 2573 | extracted core |
 | Untrimmed transient gain, nominal codes (dB) | at least 15 | 27.01 | | | | extracted core |
+
+The noise figures use the kit's ordinary MOS model (rfmode = 0). `make noise-rf` on the schematics gives 1.17 dB at typical and 1.49 dB at slow_hot with it, and 3.45 and 4.00 dB with the kit's RF model (rfmode = 1) on M1 and M2, whose fixed 40 ohm gate resistance a device does not scale with M1's 60 strapped fingers (doc/records/noise_rfmode.txt; doc/design_review.rst, case L3).
 
 The project's own rows hold every bias code, not only the one the trim picks, and the core on its own:
 
@@ -65,7 +67,7 @@ The project's own rows hold every bias code, not only the one the trim picks, an
 | Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 20.98 | 19.37 | 20.28 | 20.00 | extracted core |
 | M1's gate feed (ohm) | at most 2 | 0.83 | | | | the drawing, layout/core.py |
 
-signoff/lna_core.toml ends in SIGNOFF PASS: the kit's DRC, LVS and extraction pass on the core, core_gain and gate_feed are met, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. The core's area is 47020 um2. signoff/ruddertune.toml ends in SIGNOFF OPEN: every row is met except the model row, which is not measured because the Verilog-A model is not built yet, and the planted circuit fault (the buffer's ports swapped at the top level) is caught. In that run the lock comparison printed N/A, because the clone had no locked limits beside it.
+signoff/lna_core.toml ends in SIGNOFF PASS: the kit's DRC, LVS and extraction pass on the core, core_gain and gate_feed are met, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. The core's area is 47020 um2. signoff/ruddertune.toml ends in SIGNOFF OPEN: every row is met except the model row, which is not measured because the Verilog-A model is not built yet, and the planted circuit fault (the buffer's ports swapped at the top level) is caught. Both configurations passed their lock comparison in that run.
 
 `make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.20 um on Metal3 and 1.00 um on Metal5. No Metal1, Metal2 or Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound.
 

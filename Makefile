@@ -51,24 +51,24 @@ sim: venv
 plots: trim
 	$(PYTHON) -m ruddertune.plots build/trim/$(CORNER) doc
 
-# S11 and NF over every bias code at the trim's tank code for each corner, recorded under doc/records
+# S11 and NF over every bias code at the trim's tank code for each corner, on the extracted core, recorded under doc/records
 SWEEP_CODES := $(shell seq -s, 0 15)
-bias-sweep: venv
+bias-sweep: venv layout
 	mkdir -p doc/records
-	echo "# Made by make bias-sweep: S11 and NF at every bias code (schematic)" > doc/records/bias_sweep.txt
+	echo "# Made by make bias-sweep: S11 and NF at every bias code (lna_core extracted)" > doc/records/bias_sweep.txt
 	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=5 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/slow_hot >> doc/records/bias_sweep.txt
 	signoff sim $(CONFIG) sparam noise --corner fast_cold --at tank_code=1 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt
 
-# short benches once at the crossings of benches/crossings.toml, failures recorded too
+# short benches once at the crossings of benches/crossings.toml on the extracted core, failures recorded too
 CROSSINGS := cross_slow_cold,cross_fast_hot,cross_slow_bcs,cross_fast_wcs
 CROSSING_BENCHES := bias bank ac supply trim
-crossings: venv
+crossings: venv layout
 	mkdir -p doc/records
-	echo "# Made by make crossings (schematics): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $(CROSSINGS)" \
+	echo "# Made by make crossings (lna_core extracted): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" \
 		> doc/records/crossings.txt
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic -j 2 --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --corner $(CROSSINGS) \
 		--out build/crossings >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
 	cat build/crossings/spec/table.md >> doc/records/crossings.txt
 

@@ -90,9 +90,11 @@ slope again. The bias bench at the core's pins then gave 1.11 % (typical),
 DAC error at the fast crossings
 -------------------------------
 
-`make crossings` (doc/records/crossings.txt) gave a DAC error of 10.5 % at fast
-MOS, 85 C and 1.08 V, 15.9 % at fast MOS with wcs passives, and 2.8 % at slow
-MOS with bcs passives, up to 18.7 % over mismatch. The other rows held there.
+`make crossings` on the schematics gave a DAC error of 10.5 % at fast MOS,
+85 C and 1.08 V, 15.9 % at fast MOS with wcs passives, and 2.8 % at slow MOS
+with bcs passives, up to 18.7 % over mismatch. On the extracted core
+(doc/records/crossings.txt) the nominal figures are the same to 0.01 % and the
+mismatch worst is 19.6 %; every other row held at the four crossings there.
 A probe at fast MOS with wcs passives showed the cause. The shift resistor drops
 the replica's drain from 0.26 V at code 0 to 0.10 V at code 15, so the replica
 enters triode, while M1's drain only moves from 0.63 to 0.52 V. M1's current

@@ -142,8 +142,8 @@ That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the ve
 
 | Target | Record |
 |---|---|
-| `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (schematics) |
-| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (schematics) |
+| `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (lna_core extracted) |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (lna_core extracted) |
 | `make noise-rf` | NF with the kit's RF MOS model (rfmode = 1) on M1 and M2 beside the ordinary model, and M1's gate resistance, doc/records/noise_rfmode.txt (schematics) |
 | `make plots` | the two plots below, from the typical trim on the extracted core |
 
@@ -158,7 +158,7 @@ The two plots below were made by `make plots` from the typical trim run on the e
 signoff/pending lists what is not met or not built, and `.ci/run` prints it after every run:
 
 - the Verilog-A model, the trim running on it, its two project rows and the planted circuit fault that moves a figure of the model; these come with the model;
-- crossings_dac: at the fast crossings of `make crossings` the DAC error reaches 10.5 % (fast MOS, 85 C, 1.08 V) and 15.9 % (fast MOS, wcs passives), against the project's 3 %; the sign-off corners meet it. Three recorded attempts at a replica that follows M1's drain did not hold at every corner (doc/failures.rst, DAC error at the fast crossings);
+- crossings_dac: at the fast crossings of `make crossings` on the extracted core the DAC error reaches 10.5 % (fast MOS, 85 C, 1.08 V) and 15.9 % (fast MOS, wcs passives), 19.6 % over mismatch, against the project's 3 %; the sign-off corners meet it, and every other row is met at the four crossings. Three recorded attempts at a replica that follows M1's drain did not hold at every corner (doc/failures.rst, DAC error at the fast crossings);
 - rules_bench, a tool item: signoff takes a command bench's figures only from a bench that reads $SIGNOFF_NETLIST, so the LU.b and wide-line stretch rows of signoff/lna_core.toml print as not measured there; `make rules`, inside `make check`, runs layout/rules.py and prints them.
 
 doc/design_review.rst holds the reviews of the plan, of the first landing and of the core and model plan, each case with the test or run that covers it, and doc/failures.rst the design failures met so far.

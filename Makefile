@@ -85,7 +85,9 @@ noise-rf: venv
 	signoff sim $(CONFIG) noise --schematic -j 2 --corner $(RF_CORNERS) --out build/noise_ordinary >> doc/records/noise_rfmode.txt
 	grep '^xm[12] ' build/rfmode/circuits/lna_amp.spice >> doc/records/noise_rfmode.txt
 	cd build/rfmode && signoff sim $(CONFIG) noise --schematic -j 2 --corner $(RF_CORNERS) --out ../noise_rfmode \
-		>> ../../doc/records/noise_rfmode.txt
+		> ../noise_rfmode.txt
+	# signoff names the copy's run folder by its absolute path; the record keeps it relative
+	sed 's|$(CURDIR)/||' build/noise_rfmode.txt >> doc/records/noise_rfmode.txt
 	echo "# M1 alone at the typical corner, benches/m1_gate.sp: real part of the gate impedance at 2.45 GHz" \
 		>> doc/records/noise_rfmode.txt
 	$(PYTHON) -c 'from pathlib import Path; from ruddertune import corner; corner.prepare("typical", Path("build/m1_gate"))'

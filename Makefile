@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf test signoff check clean
+.PHONY: venv model layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf test signoff check clean
 
 # The .pth puts python/ on the venv's path, so signoff's posts and commands find
 # the package without make's PYTHONPATH.
@@ -21,6 +21,14 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 venv: $(VENV)/done
+
+# Verilog-A model for the trim; generic CPU, so the object runs on any machine
+MODEL := build/model/ruddertune.osdi
+$(MODEL): model/ruddertune.va
+	mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+
+model: $(MODEL)
 
 # The core is drawn with the kit's PCells, which need KLayout's own Python.
 layout:
@@ -40,11 +48,11 @@ rules: venv layout
 	$(PYTHON) layout/rules.py build/layout/lna_core.gds
 
 # the main job: trim at one corner on its own, nominal die only
-trim: venv extract
+trim: venv model extract
 	$(PYTHON) -m ruddertune.trim --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=ac CORNER=slow_hot
-sim: venv
+sim: venv model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # datasheet plots from the trim run; the PNGs under doc/ are made here
@@ -53,7 +61,7 @@ plots: trim
 
 # S11 and NF over every bias code at the trim's tank code for each corner, on the extracted core, recorded under doc/records
 SWEEP_CODES := $(shell seq -s, 0 15)
-bias-sweep: venv layout
+bias-sweep: venv model layout
 	mkdir -p doc/records
 	echo "# Made by make bias-sweep: S11 and NF at every bias code (lna_core extracted)" > doc/records/bias_sweep.txt
 	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=5 --at bias_code=$(SWEEP_CODES) \
@@ -64,7 +72,7 @@ bias-sweep: venv layout
 # short benches once at the crossings of benches/crossings.toml on the extracted core, failures recorded too
 CROSSINGS := cross_slow_cold,cross_fast_hot,cross_slow_bcs,cross_fast_wcs
 CROSSING_BENCHES := bias bank ac supply trim
-crossings: venv layout
+crossings: venv model layout
 	mkdir -p doc/records
 	echo "# Made by make crossings (lna_core extracted): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" \
 		> doc/records/crossings.txt
@@ -75,10 +83,11 @@ crossings: venv layout
 # NF with the kit's RF MOS model (rfmode = 1) on M1 and M2, beside the ordinary model,
 # on a copy of the schematics under build/rfmode
 RF_CORNERS := typical,slow_hot,slow_cold,fast_cold
-noise-rf: venv
+noise-rf: venv model
 	rm -rf build/rfmode && mkdir -p build/rfmode/build doc/records
 	cp -r circuits benches signoff build/rfmode/
 	ln -s ../../venv build/rfmode/build/venv
+	ln -s ../../model build/rfmode/build/model
 	sed -i -e '/^xm1 /s/$$/ rfmode=1/' -e '/^xm2 /s/$$/ rfmode=1/' build/rfmode/circuits/lna_amp.spice
 	echo "# Made by make noise-rf: NF at the nominal codes on the schematics, ordinary MOS model, then rfmode = 1 on M1 and M2" \
 		> doc/records/noise_rfmode.txt
@@ -94,12 +103,12 @@ noise-rf: venv
 	cp benches/m1_gate.sp build/m1_gate/
 	cd build/m1_gate && ngspice -b m1_gate.sp 2>&1 | grep 'rg_ohm' >> ../../doc/records/noise_rfmode.txt
 
-test: venv extract
+test: venv model extract
 	$(PYTHON) -m pytest tests
 
 # every configuration, whole; one that fails does not stop the others
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: venv layout
+signoff: venv model layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test rules signoff

@@ -127,7 +127,7 @@ def test_failed_simulation_raises(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* empty header\n")
     netlist.write_text("* empty netlist\n")
-    sim = trim.Transistors(header, netlist, tmp_path / "runs")
+    sim = trim.Simulator(header, netlist, tmp_path / "runs")
     with pytest.raises(trim.TrimError, match="ngspice failed"):
         sim.run("broken", "v1 a 0 dc 1\nx1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n")
 

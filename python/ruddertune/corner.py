@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "ruddertune.toml"
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+MODEL_OSDI = ROOT / "build" / "model" / "ruddertune.osdi"
 
 
 class CornerError(ValueError):
@@ -89,10 +90,13 @@ def _absolute_includes(text: str, folder: Path) -> str:
 def prepare(name: str, folder: Path) -> tuple[Path, Path]:
     """Writes the header, the netlist and a .spiceinit; returns the header and netlist paths."""
     folder.mkdir(parents=True, exist_ok=True)
+    if not MODEL_OSDI.is_file():
+        raise CornerError(f"{MODEL_OSDI}: the compiled model is missing (make model)")
     osdi = kit_models() / "osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n"
         + "".join(f"osdi {osdi / model}.osdi\n" for model in OSDI_MODELS)
+        + f"osdi {MODEL_OSDI}\n"
         + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 

@@ -19,7 +19,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corner, figures, rf
+from . import corner, figures, fit, rf
 
 TARGET_HZ = rf.CARRIER
 GAIN_FLOOR_DB = 15.0 + 1.0
@@ -112,8 +112,11 @@ def trim_header(header: str) -> str:
     return header
 
 
-class Transistors:
-    """Evaluates the macro's transistors in ngspice, one run folder a deck."""
+class Simulator:
+    """Runs decks in ngspice under a corner header, one run folder a deck.
+
+    The netlist is the cells as signoff gives them (the transistors) or a model card.
+    """
 
     def __init__(self, header: Path, netlist: Path, folder: Path):
         self.header = header
@@ -121,7 +124,7 @@ class Transistors:
         self.folder = folder
         self.runs = 0
 
-    def run(self, name: str, body: str, header: Path | None = None) -> Path:
+    def run(self, name: str, body: str, header: Path | None = None, netlist: Path | None = None) -> Path:
         self.runs += 1
         folder = self.folder / f"{self.runs:02d}_{name}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -129,7 +132,7 @@ class Transistors:
         deck.write_text(
             f"* ruddertune trim: {name}\n"
             f".include {header or self.header}\n"
-            f".include {self.netlist}\n"
+            f".include {netlist or self.netlist}\n"
             f"{body}")
         log = folder / "run.log"
         try:
@@ -139,16 +142,20 @@ class Transistors:
         except FileNotFoundError:
             raise TrimError("ngspice is not installed") from None
 
+        # An out-of-range code on the model aborts the analysis with a line of its own.
         text = log.read_text(errors="replace")
-        errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+        errors = [line for line in text.splitlines()
+                  if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "out of bounds" in line]
         if result.returncode != 0 or errors:
             raise TrimError(f"{deck}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'})")
         return folder
 
     def scan(self, name: str, header: Path, codes: tuple[int, ...], vary: str, tank_code: int,
-             bias_code: int) -> dict[int, rf.Plot]:
-        """One ngspice session that sweeps one code over its values."""
+             bias_code: int, card: Path | None = None) -> dict[int, rf.Plot]:
+        """One ngspice session that sweeps one code over its values, on the transistors or a card."""
         body = deck_body("ac", tank_code, bias_code).split(".control", 1)[0]
+        if card is not None:
+            body = model_body(body)
         loop = " ".join(str(code) for code in codes)
         body += (
             ".control\n"
@@ -162,14 +169,25 @@ class Transistors:
             "end\n"
             ".endc\n"
             ".end\n")
-        folder = self.run(name, body, header)
+        folder = self.run(name, body, header, card)
         return {code: rf.find_plot(rf.read_raw(folder / f"scan_{code}"), rf.AC_PLOT) for code in codes}
 
-    def deck(self, name: str, tank_code: int, bias_code: int) -> Path:
-        return self.run(name, deck_body(name, tank_code, bias_code))
+    def deck(self, name: str, tank_code: int, bias_code: int, card: Path | None = None) -> Path:
+        body = deck_body(name, tank_code, bias_code)
+        if card is not None:
+            return self.run(f"model_{name}", model_body(body), netlist=card)
+        return self.run(name, body)
 
 
-def small_signal(sim: Transistors, tank: int, bias: int) -> tuple[dict[str, float], dict[str, Path]]:
+def model_body(body: str) -> str:
+    """A deck body on the model: the card stands in for the macro's top level."""
+    top = ".include circuits/ruddertune.spice\n"
+    if body.count(top) != 1:
+        raise TrimError("the deck does not include the macro's top level exactly once")
+    return body.replace(top, "")
+
+
+def small_signal(sim: Simulator, tank: int, bias: int) -> tuple[dict[str, float], dict[str, Path]]:
     """Gain, peak, NF, S11 and mu at one pair of codes, with the run folders they came from."""
     runs = {name: sim.deck(name, tank, bias) for name in ("ac", "noise", "sparam", "stability")}
     ac = figures.ac(runs["ac"])
@@ -182,12 +200,13 @@ def small_signal(sim: Transistors, tank: int, bias: int) -> tuple[dict[str, floa
     }, runs
 
 
-def measure(sim: Transistors, trim: Trim) -> dict[str, float]:
+def measure(sim: Simulator, trim: Trim) -> dict[str, float]:
     """Every figure after trim, at the corner's own supply and temperature."""
     tank, bias = trim.tank_code, trim.bias_code
     chosen, runs = small_signal(sim, tank, bias)
     results: dict[str, float] = {"tank_code": tank, "bias_code": bias}
     results.update((name, chosen[name]) for name in ("gain_db", "nf_db", "s11_db", "mu_min"))
+    results["fpeak_mhz"] = chosen["fpeak_mhz"]
     results["fpeak_error_mhz"] = abs(chosen["fpeak_mhz"] - TARGET_HZ / 1e6)
     results["rejection_db"] = figures.supply(sim.deck("supply", tank, bias))["rejection_db"]
     results["port_bias_shift_pct"] = bias_shift_pct(runs["ac"], [runs["sparam"], runs["stability"]])
@@ -228,6 +247,44 @@ def _echoed(folder: Path, name: str) -> float:
     return value
 
 
+def model_figures(sim: Simulator, card: Path, trim: Trim) -> dict[str, float]:
+    """Gain and peak on the corner's own card at the chosen codes and at bias code 15, and NF."""
+    codes = (trim.bias_code, BIAS_CODES[-1])
+    plots = sim.scan("model_check", sim.header, codes, "bias_code", trim.tank_code, trim.bias_code, card)
+    chosen, top = plots[codes[0]], plots[codes[1]]
+    return {
+        "model_gain_db": rf.voltage_gain_db(chosen, source="vsrc"),
+        "model_fpeak_mhz": rf.peak_frequency(chosen, source="vsrc") / 1e6,
+        "model_gain_db_b15": rf.voltage_gain_db(top, source="vsrc"),
+        "model_nf_db": figures.noise(sim.deck("noise", trim.tank_code, trim.bias_code, card))["nf_db"],
+    }
+
+
+def compare(results: dict[str, float]) -> dict[str, float]:
+    """The model's errors against the transistors at the same codes, supply and temperature."""
+    return {
+        "model_error_db": abs(results["model_gain_db"] - results["gain_db"]),
+        "model_fpeak_error_mhz": abs(results["model_fpeak_mhz"] - results["fpeak_mhz"]),
+        "model_b15_error_db": abs(results["model_gain_db_b15"] - results["gain_db_b15"]),
+    }
+
+
+SIDE_BY_SIDE = (
+    ("voltage gain at 2.45 GHz", "dB", "model_gain_db", "gain_db"),
+    ("peak-gain frequency", "MHz", "model_fpeak_mhz", "fpeak_mhz"),
+    ("voltage gain at bias code 15", "dB", "model_gain_db_b15", "gain_db_b15"),
+    ("noise figure at 2.45 GHz", "dB", "model_nf_db", "nf_db"),
+)
+
+
+def side_by_side(results: dict[str, float]) -> str:
+    lines = [f"codes: tank {results['tank_code']}, bias {results['bias_code']}",
+             f"{'':32s}{'model':>10s}{'transistors':>14s}"]
+    for label, unit, model, transistors in SIDE_BY_SIDE:
+        lines.append(f"{label + ' (' + unit + ')':32s}{results[model]:10.2f}{results[transistors]:14.2f}")
+    return "\n".join(lines)
+
+
 def main(argv: list[str]) -> int:
     """Under signoff the corner comes from its environment; on its own, from --corner NAME."""
     try:
@@ -249,26 +306,40 @@ def main(argv: list[str]) -> int:
     try:
         trim_at = folder / "trim_header.spice"
         trim_at.write_text(trim_header(header.read_text()))
-        sim = Transistors(header, netlist, folder)
+        sim = Simulator(header, netlist, folder)
+
+        # one card where the codes are chosen, one where the rows compare
+        cards = {}
+        for name, conditions in (("trim", trim_at), ("corner", header)):
+            card = fit.fit(sim.run, conditions, BENCHES)
+            cards[name] = folder / f"card_{name}.spice"
+            cards[name].write_text(card.text(f"{name} conditions"))
+            for check, value in card.checks.items():
+                print(f"fit check, {name} card: {check} {value:.3g}")
 
         def scan_tank(bias_code: int) -> dict[int, float]:
-            plots = sim.scan("tank_scan", trim_at, TANK_CODES, "tank_code", NOMINAL_TANK, bias_code)
+            plots = sim.scan("tank_scan", trim_at, TANK_CODES, "tank_code", NOMINAL_TANK, bias_code, cards["trim"])
             return {code: rf.peak_frequency(plot, source="vsrc") for code, plot in plots.items()}
 
         def scan_bias(tank_code: int) -> dict[int, float]:
-            plots = sim.scan("bias_scan", trim_at, BIAS_CODES, "bias_code", tank_code, NOMINAL_BIAS)
+            plots = sim.scan("bias_scan", trim_at, BIAS_CODES, "bias_code", tank_code, NOMINAL_BIAS, cards["trim"])
             return {code: rf.voltage_gain_db(plot, source="vsrc") for code, plot in plots.items()}
 
         trim = choose(scan_tank, scan_bias)
         for note in trim.notes:
             print(note)
+
+        # the transistors at the model's codes, never a second choice
         results = measure(sim, trim)
-    except (TrimError, ValueError, OSError) as error:
+        results.update(model_figures(sim, cards["corner"], trim))
+        results.update(compare(results))
+    except (TrimError, fit.FitError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(side_by_side(results))
     return 0
 
 

@@ -1,0 +1,273 @@
+"""Model card of ruddertune from block benches on the core, at one set of conditions.
+
+Every bench instantiates lna_core whole with its real neighbours
+(benches/surroundings.spice) and reads its figures at the core's pins at
+2.45 GHz. Each card parameter follows from one bench:
+
+input bench (bias codes 0, 8 and 15, tank code 4, RFIN on the board's source)
+    Z_in = v(rfin) / i_in and Z_T = v(tank) / i_tank (1 A into the tank)
+    R_in = Re Z_in(w0)
+    l_in = (w2 X2 - w1 X1) / (w2^2 - w1^2), with X = Im Z_in at 2.40 and 2.50 GHz (bias code 0)
+    1 / C_in = w0^2 l_in - X(w0)
+    beta = v(tank) / (i_in Z_T), the stage's current gain, and gm = |beta| w0 C_in
+    X(B) = X(0) ((16 + B) / 16)^p with p = ln(X(15) / X(0)) / ln(31 / 16), for R_in, C_in, gm and I_dd
+    r_vddf = Re Z_f and g_vddf = |v(tank) / (v(vddf) Z_T)|, with 1 A into VDDF
+    gamma = (S / (4kT |Z_T|^2) - Re(1 / Z_T) - |beta|^2 R_loop - g_vddf^2 r_vddf) / gm, with S the noise
+        at the tank (bias code 0) and R_loop the noise resistance of Ls and Lg in the input loop
+    r_iref = V(IREF) / 100 uA
+
+tank bench (tank codes 0 to 7, bias code 0)
+    Y = 1 / Z_T - Y_coil, with Y_coil = 1 / (r_load + j w0 l_load) + j w0 cw_load, the load coil's model
+    C(T) = Im Y / w0 and G(T) = Re Y; the card keeps code 0 and bits 1, 2 and 4 as C(T) - C(0)
+
+buffer bench (nominal codes, 1 A into the tank)
+    a_buf = |v(out) / v(tank)|
+"""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+from . import rf
+
+W0 = 2 * math.pi * rf.CARRIER
+FIT_FREQUENCIES = (2.40e9, 2.45e9, 2.50e9)
+INPUT_CODES = (0, 8, 15)
+TANK_CODES = tuple(range(8))
+IREF = 100e-6
+
+# the lumped coils of circuits/coils.spice, at Q = 10 and 2.45 GHz
+LOAD_COIL = {"l_load": 3e-9, "r_load": 15.394e9 * 3e-9 / 10, "cw_load": 30e-15}
+LS_LOSS = 15.394e9 * 1.2e-9 / 10
+
+# the bench board's source as benches/surroundings.spice repeats it: 50 ohm port, Lg at Q = 30, pad
+BOARD = {"lg": 7.5e-9, "r_lg": 15.394e9 * 7.5e-9 / 30, "pad": 50e-15}
+
+CARD_ORDER = (
+    "r_in0", "r_in_exp", "c_in0", "c_in_exp", "l_in", "r_ls", "gm0", "gm_exp", "gamma",
+    "c_t0", "c_t1", "c_t2", "c_t4", "g_t0", "g_t1", "g_t2", "g_t4",
+    "l_load", "r_load", "cw_load", "r_vddf", "g_vddf", "a_buf", "i_dd0", "i_dd_exp", "r_iref",
+)
+
+
+class FitError(ValueError):
+    """A bench result that cannot give a card."""
+
+
+@dataclass
+class Card:
+    parameters: dict[str, float]
+    checks: dict[str, float] = field(default_factory=dict)
+
+    def text(self, title: str) -> str:
+        missing = [name for name in CARD_ORDER if name not in self.parameters]
+        if missing:
+            raise FitError(f"card lacks {', '.join(missing)}")
+        values = "\n".join(f"+ {name}={self.parameters[name]:.8g}" for name in CARD_ORDER)
+        return (
+            f"* ruddertune model card, {title}\n"
+            "* written by python/ruddertune/fit.py from the block benches beside it\n"
+            f".model ruddertune_card ruddertune\n{values}\n\n"
+            ".subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd gnd\n"
+            "nmodel rfin out iref vdd gnd ruddertune_card tank_code={tank_code} bias_code={bias_code}\n"
+            ".ends ruddertune\n")
+
+
+# equations
+
+def at_carrier(plot: rf.Plot, name: str) -> complex:
+    """One vector's value at exactly 2.45 GHz."""
+    return at(plot, name, rf.CARRIER)
+
+
+def at(plot: rf.Plot, name: str, frequency: float) -> complex:
+    sweep = plot.frequency
+    hits = np.flatnonzero(np.isclose(sweep, frequency, rtol=1e-9, atol=0))
+    if len(hits) != 1:
+        raise FitError(f"{plot.origin}: no single point at {frequency / 1e9:g} GHz")
+    value = complex(plot[name][hits[0]])
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise FitError(f"{plot.origin}: {name} is not a number at {frequency / 1e9:g} GHz")
+    return value
+
+
+def series_inductance(x1: float, x2: float, f1: float = FIT_FREQUENCIES[0], f2: float = FIT_FREQUENCIES[-1]) -> float:
+    """L of a series L and C whose reactance is x1 at f1 and x2 at f2."""
+    w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
+    return (w2 * x2 - w1 * x1) / (w2**2 - w1**2)
+
+
+def series_capacitance(x0: float, inductance: float) -> float:
+    """C in series with the given L for the reactance x0 at 2.45 GHz."""
+    inverse = W0**2 * inductance - W0 * x0
+    if inverse <= 0:
+        raise FitError(f"reactance {x0:.4g} ohm at 2.45 GHz leaves no series capacitance with {inductance:.4g} H")
+    return 1 / inverse
+
+
+def coil_admittance(l_load: float, r_load: float, cw_load: float, w: float = W0) -> complex:
+    return 1 / (r_load + 1j * w * l_load) + 1j * w * cw_load
+
+
+def tank_rest(z_tank: complex) -> tuple[float, float]:
+    """Capacitance and conductance beside the load coil, from the tank pin's impedance."""
+    rest = 1 / z_tank - coil_admittance(**LOAD_COIL)
+    return rest.imag / W0, rest.real
+
+
+def exponent(at_zero: float, at_top: float, top: int = 15) -> float:
+    """p in X(B) = X(0) ((16 + B) / 16)^p through codes 0 and top."""
+    if at_zero <= 0 or at_top <= 0:
+        raise FitError(f"a power of the DAC ratio needs positive values, not {at_zero:.4g} and {at_top:.4g}")
+    return math.log(at_top / at_zero) / math.log((16 + top) / 16)
+
+
+def power_law(at_zero: float, power: float, code: int) -> float:
+    return at_zero * ((16 + code) / 16) ** power
+
+
+def input_loop_noise(z_in: complex) -> float:
+    """Noise resistance of Ls and Lg in the input loop, referred to the macro's input current.
+
+    The port is noiseless. Lg's loss reaches RFIN through the pad's divider, and
+    both see the loop impedance Z_in + Z_source, with the source's Thevenin at RFIN.
+    """
+    series = 50 + BOARD["r_lg"] + 1j * W0 * BOARD["lg"]
+    pad = 1 / (1j * W0 * BOARD["pad"])
+    source = series * pad / (series + pad)
+    divider = pad / (series + pad)
+    return (LS_LOSS + BOARD["r_lg"] * abs(divider) ** 2) / abs(z_in + source) ** 2
+
+
+def channel_gamma(noise_v2: float, z_tank: complex, beta: float, z_in: complex, gm: float, r_vddf: float,
+                  g_vddf: float, temperature_c: float) -> float:
+    """M1's channel noise factor that closes the tank's noise budget."""
+    four_kt = 4 * rf.BOLTZMANN * (temperature_c + 273.15)
+    referred = noise_v2 / (four_kt * abs(z_tank) ** 2)
+    others = (1 / z_tank).real + beta**2 * input_loop_noise(z_in) + g_vddf**2 * r_vddf
+    return (referred - others) / gm
+
+
+# benches
+
+def _echoed(log: Path, name: str) -> float:
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise FitError(f"{log}: expected one line '{name} = value', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise FitError(f"{log}: '{name} = {found[0]}' is not a number") from None
+
+
+def _plot(folder: Path, name: str, kind: str = rf.AC_PLOT) -> rf.Plot:
+    return rf.find_plot(rf.read_raw(folder / name), kind)
+
+
+def input_stage(folder: Path, temperature_c: float) -> tuple[dict[str, float], dict[str, float]]:
+    """Card parameters and checks from the input bench's run folder."""
+    found: dict[int, dict[str, float | complex]] = {}
+    for code in INPUT_CODES:
+        drive = _plot(folder, f"input_rf_{code}")
+        z_tank = at_carrier(_plot(folder, f"input_tank_{code}"), "v(tank)")
+        current = at_carrier(drive, "i(vin)")
+        if current == 0:
+            raise FitError(f"{drive.origin}: no input current")
+        z_in = at_carrier(drive, "v(rfin)") / current
+        beta = abs(at_carrier(drive, "v(tank)") / (current * z_tank))
+        found[code] = {
+            "z_in": z_in, "z_tank": z_tank, "beta": beta,
+            "x1": (at(drive, "v(rfin)", FIT_FREQUENCIES[0]) / at(drive, "i(vin)", FIT_FREQUENCIES[0])).imag,
+            "x2": (at(drive, "v(rfin)", FIT_FREQUENCIES[-1]) / at(drive, "i(vin)", FIT_FREQUENCIES[-1])).imag,
+            "i_dd": _echoed(folder / "run.log", f"isup_ma_{code}") * 1e-3,
+        }
+
+    inductance = series_inductance(found[0]["x1"], found[0]["x2"])
+    for values in found.values():
+        values["c_in"] = series_capacitance(values["z_in"].imag, inductance)
+        values["r_in"] = values["z_in"].real
+        values["gm"] = values["beta"] * W0 * values["c_in"]
+        if values["r_in"] <= LS_LOSS:
+            raise FitError(f"{folder}: R_in {values['r_in']:.4g} ohm is not above Ls's own loss")
+
+    filter_run = _plot(folder, "input_vddf_0")
+    z_filter = at_carrier(filter_run, "v(vddf)")
+    r_vddf = max(z_filter.real, 0.0)
+    g_vddf = abs(at_carrier(filter_run, "v(tank)") / (z_filter * found[0]["z_tank"]))
+
+    noise = _plot(folder, "input_noise_0", rf.NOISE_PLOT)
+    noise_v2 = abs(at_carrier(noise, "onoise_spectrum")) ** 2
+    zero = found[0]
+    gamma = channel_gamma(noise_v2, zero["z_tank"], zero["beta"], zero["z_in"], zero["gm"], r_vddf, g_vddf,
+                          temperature_c)
+
+    parameters = {"l_in": inductance, "r_ls": LS_LOSS, "gamma": gamma, "r_vddf": r_vddf, "g_vddf": g_vddf,
+                  "r_iref": _echoed(folder / "run.log", "viref_v_0") / IREF}
+    checks = {}
+    for name in ("r_in", "c_in", "gm", "i_dd"):
+        power = exponent(found[0][name], found[15][name])
+        parameters[f"{name}0"] = found[0][name]
+        parameters[f"{name}_exp"] = power
+        middle = power_law(found[0][name], power, 8)
+        checks[f"{name}_b8_error_pct"] = (middle / found[8][name] - 1) * 100
+    return parameters, checks
+
+
+def tank(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
+    """Card parameters and checks from the tank bench's run folder."""
+    capacitance, conductance = {}, {}
+    for code in TANK_CODES:
+        capacitance[code], conductance[code] = tank_rest(at_carrier(_plot(folder, f"tank_{code}"), "v(tank)"))
+    if capacitance[0] <= 0:
+        raise FitError(f"{folder}: tank capacitance at code 0 is {capacitance[0]:.4g} F")
+
+    parameters = dict(LOAD_COIL, c_t0=capacitance[0], g_t0=conductance[0])
+    for bit in (1, 2, 4):
+        parameters[f"c_t{bit}"] = capacitance[bit] - capacitance[0]
+        parameters[f"g_t{bit}"] = conductance[bit] - conductance[0]
+
+    # codes that are sums of bits
+    worst = 0.0
+    for code in TANK_CODES:
+        summed = capacitance[0] + sum(parameters[f"c_t{bit}"] for bit in (1, 2, 4) if code & bit)
+        worst = max(worst, abs(summed - capacitance[code]))
+    return parameters, {"tank_bit_sum_error_ff": worst * 1e15}
+
+
+def buffer(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
+    plot = _plot(folder, "buffer")
+    tank_voltage = at_carrier(plot, "v(tank)")
+    if tank_voltage == 0:
+        raise FitError(f"{plot.origin}: no tank voltage")
+    return {"a_buf": abs(at_carrier(plot, "v(out)") / tank_voltage)}, {}
+
+
+def temperature(header: str) -> float:
+    found = re.findall(r"^\.temp\s+(\S+)$", header, re.MULTILINE)
+    if len(found) != 1:
+        raise FitError("the header has no single .temp line")
+    return float(found[0])
+
+
+def fit(run: Callable[[str, str, Path], Path], header: Path, benches: Path) -> Card:
+    """Runs the three block benches under the given header and fits one card.
+
+    run(name, body, header) simulates a deck body and returns its run folder.
+    """
+    def body(name: str) -> str:
+        return (benches / f"{name}.sp").read_text().split("\n", 1)[1]
+
+    parameters: dict[str, float] = {}
+    checks: dict[str, float] = {}
+    for found in (input_stage(run("fit_input", body("fit_input"), header), temperature(header.read_text())),
+                  tank(run("fit_tank", body("fit_tank"), header)),
+                  buffer(run("fit_buffer", body("fit_buffer"), header))):
+        parameters.update(found[0])
+        checks.update(found[1])
+    return Card(parameters, checks)

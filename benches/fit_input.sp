@@ -26,7 +26,7 @@ foreach code 0 8 15
   * the tank's own impedance with the input terminated
   alter itank acmag = 1
   ac lin 3 2.40g 2.50g
-  write input_tank_$code frequency v(tank)
+  write input_tank_$code frequency v(rfin) i(vin) v(tank)
   alter itank acmag = 0
 
   * VDDF's impedance and its pull on the tank

@@ -2,8 +2,8 @@
 .include benches/surroundings.spice
 .param tank_code=4 bias_code=0
 
-* AC current into the tank
-itank 0 tank dc 0 ac 1
+* AC probe on the tank
+itank 0 tank dc 0 ac 0
 
 .control
 set filetype=ascii
@@ -11,8 +11,17 @@ let code = 0
 while code < 8
   alterparam tank_code = $&code
   reset
+
+  * RF drive, so the stage's own pull on the tank can be taken out
+  alter vrf acmag = 1
   ac lin 3 2.40g 2.50g
-  write tank_$&code frequency v(tank)
+  write tank_rf_$&code frequency v(rfin) i(vin) v(tank)
+  alter vrf acmag = 0
+
+  alter itank acmag = 1
+  ac lin 3 2.40g 2.50g
+  write tank_probe_$&code frequency v(rfin) i(vin) v(tank)
+  alter itank acmag = 0
   destroy all
   let code = code + 1
 end

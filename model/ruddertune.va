@@ -10,25 +10,33 @@
 module ruddertune(rfin, out, iref, vdd, gnd);
     inout rfin, out, iref, vdd, gnd;
     electrical rfin, out, iref, vdd, gnd;
-    electrical gate, active, coil, tank, tap, filter;
-    branch (coil, gnd) ls;
+    electrical gate, active, coil, feedback, tank, tap, filter;
+    branch (coil, feedback) ls;
     branch (tank, tap) lload;
 
     // trim codes
     (* type="instance" *) parameter integer tank_code = 4 from [0:7];
     (* type="instance" *) parameter integer bias_code = 0 from [0:15];
 
-    // input series loop at bias code 0, and its power of k
+    // input series loop at bias code 0, and its power of k; Ls from its lumped model
     parameter real r_in0 = 50 from (0:inf);
     parameter real r_in_exp = 0;
     parameter real c_in0 = 0.4p from (0:inf);
     parameter real c_in_exp = 0;
-    parameter real l_in = 1.2n from (0:inf);
+    parameter real l_in = 1.2034n from (0:inf);
     parameter real r_ls = 1.847 from (0:inf);
 
-    // stage transconductance against the voltage on C_in, and channel noise
-    parameter real gm0 = 40m from [0:inf);
+    // tank voltage fed back into the input loop, k = k_r + j w tau_k
+    parameter real k_r0 = 0;
+    parameter real k_r_exp = 0;
+    parameter real tau_k0 = 0;
+    parameter real tau_k_exp = 0;
+
+    // stage current per volt on C_in, gm + j w tau_gm, and channel noise
+    parameter real gm0 = 40m;
     parameter real gm_exp = 0.5;
+    parameter real tau_gm0 = 0;
+    parameter real tau_gm_exp = 0;
     parameter real gamma = 1 from [0:inf);
 
     // tank beside the load coil: code 0 and each bit's share
@@ -40,6 +48,10 @@ module ruddertune(rfin, out, iref, vdd, gnd);
     parameter real g_t1 = 0;
     parameter real g_t2 = 0;
     parameter real g_t4 = 0;
+
+    // tank's move from bias code 0 to 15, taken as linear in the code
+    parameter real c_bias = 0;
+    parameter real g_bias = 0;
 
     // load coil, as in the macro's lumped model
     parameter real l_load = 3n from (0:inf);
@@ -56,30 +68,37 @@ module ruddertune(rfin, out, iref, vdd, gnd);
     parameter real i_dd_exp = 0;
     parameter real r_iref = 5k from (0:inf);
 
-    real k, r_in, c_in, gm, c_tank, g_tank, bit0, bit1, bit2, fourkt;
+    real k, r_in, c_in, k_r, tau_k, gm, tau_gm, c_tank, g_tank, bit0, bit1, bit2, fourkt;
 
     analog begin
         k = (16.0 + bias_code) / 16.0;
         r_in = r_in0 * pow(k, r_in_exp);
         c_in = c_in0 * pow(k, c_in_exp);
+        k_r = k_r0 * pow(k, k_r_exp);
+        tau_k = tau_k0 * pow(k, tau_k_exp);
         gm = gm0 * pow(k, gm_exp);
+        tau_gm = tau_gm0 * pow(k, tau_gm_exp);
 
         bit0 = tank_code % 2;
         bit1 = (tank_code / 2) % 2;
         bit2 = (tank_code / 4) % 2;
         c_tank = c_t0 + bit0 * c_t1 + bit1 * c_t2 + bit2 * c_t4;
         g_tank = g_t0 + bit0 * g_t1 + bit1 * g_t2 + bit2 * g_t4;
+        c_tank = c_tank + c_bias * bias_code / 15.0;
+        g_tank = g_tank + g_bias * bias_code / 15.0;
 
         fourkt = 4 * `P_K * $temperature;
 
-        // input: C_in, the noiseless part of R_in, Ls's loss, then Ls
+        // input: C_in, the noiseless part of R_in, Ls's loss, Ls, then the tank's feedback
         I(rfin, gate) <+ c_in * ddt(V(rfin, gate));
         I(gate, active) <+ V(gate, active) / (r_in - r_ls);
         I(active, coil) <+ V(active, coil) / r_ls + white_noise(fourkt / r_ls, "ls");
         V(ls) <+ l_in * ddt(I(ls));
+        V(feedback, gnd) <+ k_r * V(tank) + tau_k * ddt(V(tank));
 
-        // stage current into the tank, with M1's channel noise
-        I(tank, gnd) <+ gm * V(rfin, gate) + white_noise(fourkt * gamma * gm, "channel");
+        // stage current drawn from the tank, with M1's channel noise
+        I(tank, gnd) <+ gm * V(rfin, gate) + tau_gm * ddt(V(rfin, gate))
+                        + white_noise(fourkt * gamma * abs(gm), "channel");
 
         // tank: load coil with its series loss, the rest in parallel
         V(lload) <+ l_load * ddt(I(lload));

@@ -1,23 +1,32 @@
 """Model card of ruddertune from block benches on the core, at one set of conditions.
 
-Every bench instantiates lna_core whole with its real neighbours
-(benches/surroundings.spice) and reads its figures at the core's pins at
-2.45 GHz. Each card parameter follows from one bench:
+Every bench instantiates lna_core whole with its real neighbours and the board's
+source (benches/surroundings.spice) and reads the core's pins at 2.45 GHz. The
+input and tank benches drive each code twice, once from the RF port (state A)
+and once with 1 A into the tank (state B). With i the current into RFIN, the
+model's loop and tank obey
 
-input bench (bias codes 0, 8 and 15, tank code 4, RFIN on the board's source)
-    Z_in = v(rfin) / i_in and Z_T = v(tank) / i_tank (1 A into the tank)
-    R_in = Re Z_in(w0)
-    l_in = (w2 X2 - w1 X1) / (w2^2 - w1^2), with X = Im Z_in at 2.40 and 2.50 GHz (bias code 0)
-    1 / C_in = w0^2 l_in - X(w0)
-    beta = v(tank) / (i_in Z_T), the stage's current gain, and gm = |beta| w0 C_in
-    X(B) = X(0) ((16 + B) / 16)^p with p = ln(X(15) / X(0)) / ln(31 / 16), for R_in, C_in, gm and I_dd
-    r_vddf = Re Z_f and g_vddf = |v(tank) / (v(vddf) Z_T)|, with 1 A into VDDF
-    gamma = (S / (4kT |Z_T|^2) - Re(1 / Z_T) - |beta|^2 R_loop - g_vddf^2 r_vddf) / gm, with S the noise
-        at the tank (bias code 0) and R_loop the noise resistance of Ls and Lg in the input loop
+    v(rfin) = Z_loop i + k v(tank)          (the tank's voltage fed back through M1's Cgd)
+    1 A (B) or 0 (A) = v(tank) / Z_open + beta i
+
+so the two states give, exactly at w0,
+
+    Z_open = v_B(tank) - v_A(tank) i_B / i_A
+    beta = -v_A(tank) / (Z_open i_A)
+    [Z_loop, k] from the 2 x 2 system of the first line in both states
+
+input bench (bias codes 0, 8 and 15, tank code 4)
+    R_in = Re Z_loop, and 1 / C_in = w0^2 l_in - Im Z_loop, with l_in Ls's lumped model
+    gm + j w0 tau_gm = j w0 C_in beta, and k_r + j w0 tau_k = k
+    X(B) = X(0) ((16 + B) / 16)^p with p = ln(X(15) / X(0)) / ln(31 / 16), for every bias-dependent part
+    c_bias + g_bias / (j w0) = (1 / Z_open(15) - 1 / Z_open(0)) / (j w0), the tank's move over the DAC
+    r_vddf = Re Z_f and g_vddf = |v(tank) / (v(vddf) Z_B)|, with 1 A into VDDF and Z_B = v_B(tank)
+    gamma = (S / (4kT |Z_B|^2) - Re(1 / Z_open) - |v_A(tank) / (i_A Z_B)|^2 R_loop - g_vddf^2 r_vddf) / gm,
+        with S the noise at the tank and R_loop the noise resistance of Ls and Lg in the input loop
     r_iref = V(IREF) / 100 uA
 
 tank bench (tank codes 0 to 7, bias code 0)
-    Y = 1 / Z_T - Y_coil, with Y_coil = 1 / (r_load + j w0 l_load) + j w0 cw_load, the load coil's model
+    Y = 1 / Z_open - Y_coil, with Y_coil = 1 / (r_load + j w0 l_load) + j w0 cw_load, the load coil's model
     C(T) = Im Y / w0 and G(T) = Re Y; the card keeps code 0 and bits 1, 2 and 4 as C(T) - C(0)
 
 buffer bench (nominal codes, 1 A into the tank)
@@ -42,16 +51,18 @@ INPUT_CODES = (0, 8, 15)
 TANK_CODES = tuple(range(8))
 IREF = 100e-6
 
-# the lumped coils of circuits/coils.spice, at Q = 10 and 2.45 GHz
+# the lumped coils of circuits/coils.spice, at Q = 10 and 2.45 GHz; Ls with the source strap
 LOAD_COIL = {"l_load": 3e-9, "r_load": 15.394e9 * 3e-9 / 10, "cw_load": 30e-15}
 LS_LOSS = 15.394e9 * 1.2e-9 / 10
+LS = 1.2e-9 + 3.4e-12
 
 # the bench board's source as benches/surroundings.spice repeats it: 50 ohm port, Lg at Q = 30, pad
 BOARD = {"lg": 7.5e-9, "r_lg": 15.394e9 * 7.5e-9 / 30, "pad": 50e-15}
 
+BIAS_PARTS = ("r_in", "c_in", "k_r", "tau_k", "gm", "tau_gm", "i_dd")
 CARD_ORDER = (
-    "r_in0", "r_in_exp", "c_in0", "c_in_exp", "l_in", "r_ls", "gm0", "gm_exp", "gamma",
-    "c_t0", "c_t1", "c_t2", "c_t4", "g_t0", "g_t1", "g_t2", "g_t4",
+    *(f"{part}{suffix}" for part in BIAS_PARTS[:-1] for suffix in ("0", "_exp")), "l_in", "r_ls", "gamma",
+    "c_t0", "c_t1", "c_t2", "c_t4", "g_t0", "g_t1", "g_t2", "g_t4", "c_bias", "g_bias",
     "l_load", "r_load", "cw_load", "r_vddf", "g_vddf", "a_buf", "i_dd0", "i_dd_exp", "r_iref",
 )
 
@@ -97,13 +108,7 @@ def at(plot: rf.Plot, name: str, frequency: float) -> complex:
     return value
 
 
-def series_inductance(x1: float, x2: float, f1: float = FIT_FREQUENCIES[0], f2: float = FIT_FREQUENCIES[-1]) -> float:
-    """L of a series L and C whose reactance is x1 at f1 and x2 at f2."""
-    w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
-    return (w2 * x2 - w1 * x1) / (w2**2 - w1**2)
-
-
-def series_capacitance(x0: float, inductance: float) -> float:
+def series_capacitance(x0: float, inductance: float = LS) -> float:
     """C in series with the given L for the reactance x0 at 2.45 GHz."""
     inverse = W0**2 * inductance - W0 * x0
     if inverse <= 0:
@@ -115,16 +120,49 @@ def coil_admittance(l_load: float, r_load: float, cw_load: float, w: float = W0)
     return 1 / (r_load + 1j * w * l_load) + 1j * w * cw_load
 
 
-def tank_rest(z_tank: complex) -> tuple[float, float]:
-    """Capacitance and conductance beside the load coil, from the tank pin's impedance."""
-    rest = 1 / z_tank - coil_admittance(**LOAD_COIL)
+def tank_rest(z_open: complex) -> tuple[float, float]:
+    """Capacitance and conductance beside the load coil, from the tank's open-loop impedance."""
+    rest = 1 / z_open - coil_admittance(**LOAD_COIL)
     return rest.imag / W0, rest.real
+
+
+@dataclass
+class TwoStates:
+    """One code driven from the RF port (A) and with 1 A into the tank (B), at 2.45 GHz."""
+    v_a: complex
+    i_a: complex
+    t_a: complex
+    v_b: complex
+    i_b: complex
+    t_b: complex
+
+    def open_tank(self) -> complex:
+        return self.t_b - self.t_a * self.i_b / self.i_a
+
+    def beta(self) -> complex:
+        return -self.t_a / (self.open_tank() * self.i_a)
+
+    def loop(self) -> tuple[complex, complex]:
+        """Z_loop and k from v = Z_loop i + k v(tank) in both states."""
+        determinant = self.i_a * self.t_b - self.i_b * self.t_a
+        if determinant == 0:
+            raise FitError("the two states do not separate the loop from the feedback")
+        return ((self.v_a * self.t_b - self.v_b * self.t_a) / determinant,
+                (self.i_a * self.v_b - self.i_b * self.v_a) / determinant)
+
+
+def two_states(drive: rf.Plot, probe: rf.Plot) -> TwoStates:
+    states = TwoStates(*(at_carrier(plot, name) for plot in (drive, probe)
+                         for name in ("v(rfin)", "i(vin)", "v(tank)")))
+    if states.i_a == 0:
+        raise FitError(f"{drive.origin}: no input current")
+    return states
 
 
 def exponent(at_zero: float, at_top: float, top: int = 15) -> float:
     """p in X(B) = X(0) ((16 + B) / 16)^p through codes 0 and top."""
-    if at_zero <= 0 or at_top <= 0:
-        raise FitError(f"a power of the DAC ratio needs positive values, not {at_zero:.4g} and {at_top:.4g}")
+    if at_zero == 0 or at_top == 0 or (at_zero > 0) != (at_top > 0):
+        raise FitError(f"a power of the DAC ratio needs two values of one sign, not {at_zero:.4g} and {at_top:.4g}")
     return math.log(at_top / at_zero) / math.log((16 + top) / 16)
 
 
@@ -145,12 +183,14 @@ def input_loop_noise(z_in: complex) -> float:
     return (LS_LOSS + BOARD["r_lg"] * abs(divider) ** 2) / abs(z_in + source) ** 2
 
 
-def channel_gamma(noise_v2: float, z_tank: complex, beta: float, z_in: complex, gm: float, r_vddf: float,
-                  g_vddf: float, temperature_c: float) -> float:
+def channel_gamma(noise_v2: float, states: TwoStates, gm: float, r_vddf: float, g_vddf: float,
+                  temperature_c: float) -> float:
     """M1's channel noise factor that closes the tank's noise budget."""
     four_kt = 4 * rf.BOLTZMANN * (temperature_c + 273.15)
-    referred = noise_v2 / (four_kt * abs(z_tank) ** 2)
-    others = (1 / z_tank).real + beta**2 * input_loop_noise(z_in) + g_vddf**2 * r_vddf
+    referred = noise_v2 / (four_kt * abs(states.t_b) ** 2)
+    current_gain = abs(states.t_a / (states.i_a * states.t_b)) ** 2
+    z_in = states.v_a / states.i_a
+    others = (1 / states.open_tank()).real + current_gain * input_loop_noise(z_in) + g_vddf**2 * r_vddf
     return (referred - others) / gm
 
 
@@ -172,50 +212,41 @@ def _plot(folder: Path, name: str, kind: str = rf.AC_PLOT) -> rf.Plot:
 
 def input_stage(folder: Path, temperature_c: float) -> tuple[dict[str, float], dict[str, float]]:
     """Card parameters and checks from the input bench's run folder."""
-    found: dict[int, dict[str, float | complex]] = {}
+    found: dict[int, dict[str, float]] = {}
+    states = {}
     for code in INPUT_CODES:
-        drive = _plot(folder, f"input_rf_{code}")
-        z_tank = at_carrier(_plot(folder, f"input_tank_{code}"), "v(tank)")
-        current = at_carrier(drive, "i(vin)")
-        if current == 0:
-            raise FitError(f"{drive.origin}: no input current")
-        z_in = at_carrier(drive, "v(rfin)") / current
-        beta = abs(at_carrier(drive, "v(tank)") / (current * z_tank))
+        states[code] = two_states(_plot(folder, f"input_rf_{code}"), _plot(folder, f"input_tank_{code}"))
+        loop, feedback = states[code].loop()
+        c_in = series_capacitance(loop.imag)
+        stage = 1j * W0 * c_in * states[code].beta()
+        if loop.real <= LS_LOSS:
+            raise FitError(f"{folder}: R_in {loop.real:.4g} ohm at bias code {code} is not above Ls's own loss")
         found[code] = {
-            "z_in": z_in, "z_tank": z_tank, "beta": beta,
-            "x1": (at(drive, "v(rfin)", FIT_FREQUENCIES[0]) / at(drive, "i(vin)", FIT_FREQUENCIES[0])).imag,
-            "x2": (at(drive, "v(rfin)", FIT_FREQUENCIES[-1]) / at(drive, "i(vin)", FIT_FREQUENCIES[-1])).imag,
+            "r_in": loop.real, "c_in": c_in, "k_r": feedback.real, "tau_k": feedback.imag / W0,
+            "gm": stage.real, "tau_gm": stage.imag / W0,
             "i_dd": _echoed(folder / "run.log", f"isup_ma_{code}") * 1e-3,
         }
 
-    inductance = series_inductance(found[0]["x1"], found[0]["x2"])
-    for values in found.values():
-        values["c_in"] = series_capacitance(values["z_in"].imag, inductance)
-        values["r_in"] = values["z_in"].real
-        values["gm"] = values["beta"] * W0 * values["c_in"]
-        if values["r_in"] <= LS_LOSS:
-            raise FitError(f"{folder}: R_in {values['r_in']:.4g} ohm is not above Ls's own loss")
-
-    filter_run = _plot(folder, "input_vddf_0")
-    z_filter = at_carrier(filter_run, "v(vddf)")
-    r_vddf = max(z_filter.real, 0.0)
-    g_vddf = abs(at_carrier(filter_run, "v(tank)") / (z_filter * found[0]["z_tank"]))
-
-    noise = _plot(folder, "input_noise_0", rf.NOISE_PLOT)
-    noise_v2 = abs(at_carrier(noise, "onoise_spectrum")) ** 2
-    zero = found[0]
-    gamma = channel_gamma(noise_v2, zero["z_tank"], zero["beta"], zero["z_in"], zero["gm"], r_vddf, g_vddf,
-                          temperature_c)
-
-    parameters = {"l_in": inductance, "r_ls": LS_LOSS, "gamma": gamma, "r_vddf": r_vddf, "g_vddf": g_vddf,
+    top = INPUT_CODES[-1]
+    moved = (1 / states[top].open_tank() - 1 / states[0].open_tank())
+    parameters = {"l_in": LS, "r_ls": LS_LOSS, "c_bias": moved.imag / W0, "g_bias": moved.real,
                   "r_iref": _echoed(folder / "run.log", "viref_v_0") / IREF}
     checks = {}
-    for name in ("r_in", "c_in", "gm", "i_dd"):
-        power = exponent(found[0][name], found[15][name])
+    for name in BIAS_PARTS:
+        power = exponent(found[0][name], found[top][name], top)
         parameters[f"{name}0"] = found[0][name]
         parameters[f"{name}_exp"] = power
         middle = power_law(found[0][name], power, 8)
         checks[f"{name}_b8_error_pct"] = (middle / found[8][name] - 1) * 100
+
+    filter_run = _plot(folder, "input_vddf_0")
+    z_filter = at_carrier(filter_run, "v(vddf)")
+    parameters["r_vddf"] = max(z_filter.real, 0.0)
+    parameters["g_vddf"] = abs(at_carrier(filter_run, "v(tank)") / (z_filter * states[0].t_b))
+
+    noise = _plot(folder, "input_noise_0", rf.NOISE_PLOT)
+    parameters["gamma"] = channel_gamma(abs(at_carrier(noise, "onoise_spectrum")) ** 2, states[0],
+                                        found[0]["gm"], parameters["r_vddf"], parameters["g_vddf"], temperature_c)
     return parameters, checks
 
 
@@ -223,7 +254,8 @@ def tank(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
     """Card parameters and checks from the tank bench's run folder."""
     capacitance, conductance = {}, {}
     for code in TANK_CODES:
-        capacitance[code], conductance[code] = tank_rest(at_carrier(_plot(folder, f"tank_{code}"), "v(tank)"))
+        states = two_states(_plot(folder, f"tank_rf_{code}"), _plot(folder, f"tank_probe_{code}"))
+        capacitance[code], conductance[code] = tank_rest(states.open_tank())
     if capacitance[0] <= 0:
         raise FitError(f"{folder}: tank capacitance at code 0 is {capacitance[0]:.4g} F")
 

@@ -1,0 +1,231 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ruddertune import corner, fit, rf, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+W0 = fit.W0
+
+
+# equations on synthetic networks with known answers
+
+def test_tank_rest_recovers_capacitance_and_conductance():
+    capacitance, conductance = 0.9e-12, 0.5e-3
+    z_tank = 1 / (fit.coil_admittance(**fit.LOAD_COIL) + conductance + 1j * W0 * capacitance)
+    found = fit.tank_rest(z_tank)
+    assert found[0] == pytest.approx(capacitance, rel=1e-9)
+    assert found[1] == pytest.approx(conductance, rel=1e-9)
+
+
+def test_tank_rest_at_the_coil_resonance():
+    # the rest that resonates with the load coil at exactly 2.45 GHz leaves a real tank
+    coil = fit.coil_admittance(**fit.LOAD_COIL)
+    capacitance = -coil.imag / W0
+    z_tank = 1 / (coil + 1j * W0 * capacitance + 1e-3)
+    assert abs(z_tank.imag) < 1e-9 * abs(z_tank)
+    assert fit.tank_rest(z_tank)[0] == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_series_capacitance_with_ls():
+    capacitance = 0.4e-12
+    reactance = W0 * fit.LS - 1 / (W0 * capacitance)
+    assert fit.series_capacitance(reactance) == pytest.approx(capacitance, rel=1e-9)
+
+
+def _states(z_loop, feedback, beta, z_open, z_source=60 + 90j):
+    """Both drive states of a known loop, feedback, stage and tank behind a source impedance."""
+    denominator = z_source + z_loop - feedback * z_open * beta
+    i_a = 1 / denominator
+    t_a = -z_open * beta * i_a
+    i_b = -feedback * z_open / denominator
+    t_b = z_open * (1 - beta * i_b)
+    return fit.TwoStates(1 - z_source * i_a, i_a, t_a, -z_source * i_b, i_b, t_b)
+
+
+@pytest.mark.parametrize("feedback", [0.015 + 0.007j, -0.015 - 0.007j])
+def test_two_states_recover_a_known_network(feedback):
+    z_loop, beta, z_open = 49 - 150j, -2.0 - 3.6j, 350 - 60j
+    states = _states(z_loop, feedback, beta, z_open)
+    assert states.open_tank() == pytest.approx(z_open, rel=1e-9)
+    assert states.beta() == pytest.approx(beta, rel=1e-9)
+    found_loop, found_feedback = states.loop()
+    assert found_loop == pytest.approx(z_loop, rel=1e-9)
+    assert found_feedback == pytest.approx(feedback, rel=1e-9)
+
+
+def test_two_states_without_feedback_read_the_tank_directly():
+    states = _states(49 - 150j, 0, -2.0 - 3.6j, 350 - 60j)
+    assert states.i_b == 0
+    assert states.open_tank() == states.t_b
+    assert states.loop()[0] == pytest.approx(states.v_a / states.i_a, rel=1e-9)
+
+
+def test_series_capacitance_needs_a_capacitive_remainder():
+    with pytest.raises(fit.FitError):
+        fit.series_capacitance(W0 * 2e-9, 1e-9)
+
+
+def test_two_states_without_input_current_fail():
+    plot = _plot(fit.FIT_FREQUENCIES, **{"v(rfin)": [1, 1, 1], "i(vin)": [0, 0, 0], "v(tank)": [1, 1, 1]})
+    with pytest.raises(fit.FitError, match="no input current"):
+        fit.two_states(plot, plot)
+
+
+@pytest.mark.parametrize("zero, top", [(10.0, 10.0 * (31 / 16) ** 0.5), (10.0 * (31 / 16) ** 0.5, 10.0)])
+def test_power_law_in_both_directions(zero, top):
+    power = fit.exponent(zero, top)
+    assert fit.exponent(-zero, -top) == pytest.approx(power, rel=1e-9)
+    assert abs(power) == pytest.approx(0.5, rel=1e-9)
+    assert math.copysign(1, power) == (1 if top > zero else -1)
+    assert fit.power_law(zero, power, 15) == pytest.approx(top, rel=1e-9)
+    assert fit.power_law(zero, power, 8) == pytest.approx(zero * (24 / 16) ** power, rel=1e-9)
+
+
+def test_power_law_needs_two_values_of_one_sign():
+    with pytest.raises(fit.FitError):
+        fit.exponent(0.0, 1.0)
+    with pytest.raises(fit.FitError):
+        fit.exponent(1.0, -1.0)
+    with pytest.raises(fit.FitError):
+        fit.exponent(-1.0, 1.0)
+
+
+def test_channel_gamma_closes_a_known_budget():
+    temperature = 27.0
+    four_kt = 4 * rf.BOLTZMANN * (temperature + 273.15)
+    states = _states(49 - 150j, 0.015 + 0.007j, -2.0 - 3.6j, 350 - 60j)
+    gm, r_vddf, g_vddf, gamma = 0.03, 0.2, 3e-3, 0.7
+    current_gain = abs(states.t_a / (states.i_a * states.t_b)) ** 2
+    budget = ((1 / states.open_tank()).real + current_gain * fit.input_loop_noise(states.v_a / states.i_a)
+              + g_vddf**2 * r_vddf + gamma * gm)
+    noise = four_kt * abs(states.t_b) ** 2 * budget
+    assert fit.channel_gamma(noise, states, gm, r_vddf, g_vddf, temperature) == pytest.approx(gamma, rel=1e-9)
+    # the same noise read at -20 C leaves more for the channel
+    assert fit.channel_gamma(noise, states, gm, r_vddf, g_vddf, -20.0) > gamma
+    # twice the noise is not the same gamma
+    assert fit.channel_gamma(2 * noise, states, gm, r_vddf, g_vddf, temperature) > 1.5 * gamma
+
+
+# bench results that cannot give a card
+
+def _plot(frequencies, **vectors):
+    columns = {"frequency": np.asarray(frequencies, dtype=complex)}
+    columns.update((name, np.asarray(values, dtype=complex)) for name, values in vectors.items())
+    return rf.Plot("AC Analysis", columns)
+
+
+def test_value_at_the_carrier():
+    plot = _plot(fit.FIT_FREQUENCIES, **{"v(tank)": [1, 2 + 1j, 3]})
+    assert fit.at_carrier(plot, "v(tank)") == 2 + 1j
+
+
+def test_value_off_the_grid_fails():
+    plot = _plot((2.40e9, 2.44e9, 2.50e9), **{"v(tank)": [1, 2, 3]})
+    with pytest.raises(fit.FitError):
+        fit.at_carrier(plot, "v(tank)")
+
+
+def test_value_that_is_not_a_number_fails():
+    plot = _plot(fit.FIT_FREQUENCIES, **{"v(tank)": [1, math.nan, 3]})
+    with pytest.raises(fit.FitError):
+        fit.at_carrier(plot, "v(tank)")
+
+
+def test_missing_bench_output_fails(tmp_path):
+    with pytest.raises(ValueError):
+        fit.tank(tmp_path)
+    with pytest.raises(ValueError):
+        fit.buffer(tmp_path)
+
+
+def test_card_lacking_a_parameter_fails():
+    card = fit.Card({name: 1.0 for name in fit.CARD_ORDER if name != "gamma"})
+    with pytest.raises(fit.FitError, match="gamma"):
+        card.text("test")
+
+
+def test_echoed_figure_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("isup_ma_0 = 6.2\n")
+    assert fit._echoed(log, "isup_ma_0") == 6.2
+    log.write_text("isup_ma_0 = 6.2\nisup_ma_0 = 6.3\n")
+    with pytest.raises(fit.FitError):
+        fit._echoed(log, "isup_ma_0")
+    log.write_text("isup_ma_0 = nan-ish\n")
+    with pytest.raises(fit.FitError):
+        fit._echoed(log, "isup_ma_0")
+
+
+# the model's comparison
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_compare_in_both_orders(sign):
+    results = {"gain_db": 26.0, "fpeak_mhz": 2440.0, "gain_db_b15": 28.0,
+               "model_gain_db": 26.0 + sign * 0.6, "model_fpeak_mhz": 2440.0 + sign * 7.0,
+               "model_gain_db_b15": 28.0 - sign * 0.3}
+    errors = trim.compare(results)
+    assert errors["model_error_db"] == pytest.approx(0.6)
+    assert errors["model_fpeak_error_mhz"] == pytest.approx(7.0)
+    assert errors["model_b15_error_db"] == pytest.approx(0.3)
+
+
+# constants that repeat the circuits and benches
+
+def test_coil_constants_match_the_coil_models():
+    coils = (ROOT / "circuits" / "coils.spice").read_text()
+    assert re.search(r"^x1 p n coil l=3n q=10 cw=30f$", coils, re.MULTILINE)
+    assert re.search(r"^x1 strap n coil l=1\.2n q=10 cw=5f$", coils, re.MULTILINE)
+    assert fit.LOAD_COIL["r_load"] == pytest.approx(15.394e9 * 3e-9 / 10)
+    assert fit.LS_LOSS == pytest.approx(15.394e9 * 1.2e-9 / 10)
+
+
+def test_board_constants_match_the_benches():
+    for path in (ROOT / "benches" / "board.spice", ROOT / "benches" / "surroundings.spice"):
+        text = path.read_text()
+        assert re.search(r"^lg rfs lg_mid 7\.5n$", text, re.MULTILINE), path
+        assert re.search(r"^rlg lg_mid \S+ \{15\.394e9\*7\.5n/30\}$", text, re.MULTILINE), path
+        assert re.search(r"^cpad \S+ 0 50f$", text, re.MULTILINE), path
+    assert fit.BOARD["r_lg"] == pytest.approx(15.394e9 * 7.5e-9 / 30)
+
+
+# codes on the compiled model
+
+def _model_deck(tmp_path: Path, codes: str) -> tuple[trim.Simulator, Path]:
+    if not corner.MODEL_OSDI.is_file():
+        pytest.fail(f"{corner.MODEL_OSDI} is missing; make model builds it")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    card = fit.Card({name: 0.0 for name in fit.CARD_ORDER}
+                    | {"r_in0": 50.0, "r_ls": 1.8, "c_in0": 0.4e-12, "l_in": 1.2e-9, "gm0": 0.04, "l_load": 3e-9,
+                       "r_load": 4.6, "c_t0": 1e-12, "a_buf": 0.7, "r_iref": 4e3})
+    (tmp_path / "card.spice").write_text(card.text("test"))
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {corner.MODEL_OSDI}\n"
+                                         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    sim = trim.Simulator(tmp_path / "header.spice", tmp_path / "card.spice", tmp_path / "runs")
+    body = (".include benches/board.spice\n"
+            f"{codes}\n"
+            ".param rf_ac=1\n"
+            ".control\nac lin 3 2.40g 2.50g\nprint vdb(out)\n.endc\n.end\n")
+    return sim, body
+
+
+def test_model_runs_at_codes_in_range(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    sim, body = _model_deck(tmp_path, ".param tank_code=7 bias_code=15")
+    folder = sim.run("in_range", body)
+    assert "vdb(out)" in (folder / "run.log").read_text()
+
+
+@pytest.mark.parametrize("codes", [".param tank_code=8 bias_code=0", ".param tank_code=0 bias_code=16",
+                                   ".param tank_code=3 bias_code=-1", ".param bias_code=0"])
+def test_model_refuses_a_code_out_of_range_or_missing(tmp_path, monkeypatch, codes):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    sim, body = _model_deck(tmp_path, codes)
+    with pytest.raises(trim.TrimError, match="ngspice failed"):
+        sim.run("out_of_range", body)

@@ -103,18 +103,18 @@ Second review
        swapped or dead leg would pass.
      - serious
      - Rows at every corner for the DAC over all 16 codes and for gain, NF,
-       S11 and mu at code 15. The model's error at code 15 comes with the
-       model.
-     - project rows dac_error, dac_monotonic, gain_b15, nf_b15, s11_b15 and
-       stability_b15; model_b15 is pending
+       S11 and mu at code 15, and the model's gain error at code 15.
+     - project rows dac_error, dac_monotonic, gain_b15, nf_b15, s11_b15,
+       stability_b15 and model_b15
    * - S3
      - Confirmation on transistors replaces the model's tank code, which hides
        a model whose peak is a step off.
      - serious
-     - The after-trim rows will be measured at the model's codes, confirmation
-       will fail instead of choosing again, and a project row will hold
-       model_fpeak_error_mhz to 10 MHz.
-     - not built yet: pending as model_fpeak, with the model
+     - The after-trim rows are measured on the transistors at the model's
+       codes, and confirmation never chooses again, so a model that is a step
+       off fails row fpeak. A project row holds model_fpeak_error_mhz to
+       10 MHz.
+     - rows fpeak and model_fpeak at every corner
    * - S4
      - The core is never assembled, so the tank wire between blocks is in no
        netlist and LVS cannot see a swapped connection.
@@ -213,24 +213,30 @@ Review of the drawn core plan
      - One model card per corner cannot serve both the trim at 1.2 V and
        27 C and the rows at the corner's own supply and temperature.
      - serious
-     - Two cards per corner, one for each condition.
-     - not built yet: waits for the model (pending as model)
+     - The trim bench fits two cards per corner, one at 1.2 V and 27 C for
+       the procedure and one at the corner's own supply and temperature for
+       the rows that compare the model with the transistors.
+     - rows model, model_fpeak and model_b15 at every corner
    * - C2
      - The extracted core is one flat subcircuit, so benches that
        instantiated lna_bias or lna_bank could not run on it.
      - serious
-     - The bias and bank benches instantiate lna_core whole with its coils,
-       decoupling and loads, and read their figures at the core's pins.
-     - rows dac_error, dac_monotonic and their mismatch rows, run on the
-       extracted core in signoff/ruddertune.toml
+     - The bias and bank benches and the model's three fit benches
+       instantiate lna_core whole with its coils, decoupling and loads, and
+       read their figures at the core's pins.
+     - rows dac_error, dac_monotonic and their mismatch rows, and the model
+       rows, run on the extracted core in signoff/ruddertune.toml
    * - C3
      - A fault planted in a core block's schematic reaches no simulation once
        the core is extracted.
      - moderate
-     - The circuit fault swaps the buffer's ports at the top level, and the
-       core's fault is a patch to layout/core.py.
+     - The circuit faults go into the top level (the buffer's ports swapped)
+       and into the buffer, which stays a schematic (the follower typed ten
+       times wide, which the fit carries into the model's tank). The core's
+       fault is a patch to layout/core.py.
      - the faults check of both configurations
-       (tests/faults/buffer_ports_swapped.patch and
+       (tests/faults/buffer_ports_swapped.patch,
+       tests/faults/follower_width.patch and
        tests/faults/tank_riser_short.patch)
    * - C4
      - Capacitance-only extraction shows no gate resistance, and a poly bar

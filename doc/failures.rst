@@ -168,3 +168,31 @@ library writes each preprocessed PCell module into the temp folder under a
 fixed name and removes it after loading, so two runs side by side remove each
 other's files. layout/core.py now gives each run a temp folder of its own
 before it imports the library; six runs side by side then all passed.
+
+Model's peak off with the input on a bare port
+----------------------------------------------
+
+The first fit drove RFIN from a noiseless 50 ohm port, without Lg or the pad.
+At the typical corner the model then put the peak after trim 22.2 MHz above the
+transistors' and the gain at 2.45 GHz 0.41 dB high (``make trim``). M1's Cgd
+couples the gate's termination into the cascode node and the tank, so the
+tank's impedance and the stage's current gain depend on what drives RFIN. The
+fit benches now carry the bench board's source (the port, Lg with its loss and
+the pad), which brought the errors to 1.1 MHz and 0.00 dB there.
+
+Model's input loop with a negative inductance
+---------------------------------------------
+
+The input was first a plain series loop, with its inductance and capacitance
+fitted from the reactance at 2.40 and 2.50 GHz. At slow_hot the input bench's
+reactance ran -127.7, -125.4 and -127.7 ohm across the band, because the tank
+at code 4 resonates inside it and its voltage pulls the input through M1's
+Cgd. The fit gave -4.1 nH, the compiled model refused it, and the trim stopped
+at both slow corners. The model now feeds k v(tank) back into the input loop
+and takes the stage's current gain as complex. The input and tank benches drive
+each code twice, from the RF port and with 1 A into the tank, which separates
+the loop, the feedback, the stage and the tank's open-loop impedance at
+2.45 GHz. The loop's inductance is Ls's lumped model. With that, the model's
+gain error after trim was at most 0.006 dB, its peak error at most 2.2 MHz and
+its gain error at bias code 15 at most 0.015 dB at the four corners
+(``python -m ruddertune.trim --corner`` at each corner).

@@ -1,7 +1,13 @@
-"""Datasheet plots from a trim run folder: gain against the tank code, and the input match."""
+"""Datasheet plots from the runs that make plots leaves under one folder.
+
+tank_codes/  the ac deck at every tank code, typical corner
+bias_codes/  the noise deck at every bias code, typical corner
+corners/     the ac deck at the nominal codes and the trim bench, at each corner
+"""
 
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,53 +17,131 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import rf, trim  # noqa: E402
+from . import figures, rf, trim  # noqa: E402
+
+CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
+SIZE = (6, 3.4)
 
 
-def gain_curves(run: Path, target: Path) -> None:
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+def _run(folder: Path) -> Path:
+    if not folder.is_dir():
+        raise ValueError(f"{folder}: no such run")
+    return folder
+
+
+def _gain_db(plot: rf.Plot) -> np.ndarray:
+    return 20 * np.log10(2 * np.abs(rf.transfer(plot, source="vsrc")))
+
+
+def _save(figure, axes, target: Path) -> None:
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def _printed(log: Path, name: str) -> float:
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{log}: expected one line '{name} = value', found {len(found)}")
+    return float(found[0])
+
+
+def _one(folder: Path, pattern: str) -> Path:
+    found = sorted(folder.glob(pattern))
+    if len(found) != 1:
+        raise ValueError(f"{folder}: expected one run {pattern}, found {len(found)}")
+    return found[0]
+
+
+def gain_curves(runs: Path, target: Path) -> None:
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     for code in trim.TANK_CODES:
-        plot = rf.find_plot(rf.read_raw(run / "01_tank_scan" / f"scan_{code}"), rf.AC_PLOT)
-        gain = 20 * np.log10(2 * np.abs(rf.transfer(plot, source="vsrc")))
-        axes.plot(plot.frequency / 1e9, gain, label=f"T = {code}")
+        plot = rf.find_plot(rf.read_raw(_run(runs / f"typical_tank_code_{code}.0") / "ac.raw"), rf.AC_PLOT)
+        axes.plot(plot.frequency / 1e9, _gain_db(plot), label=f"T = {code}")
     axes.axvline(rf.CARRIER / 1e9, color="grey", linewidth=0.8)
     axes.set_xlim(2.0, 2.9)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("voltage gain (dB)")
-    axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    _save(figure, axes, target)
 
 
 def input_match(run: Path, target: Path) -> None:
     runs = sorted(run.glob("*_sparam"))
-    if len(runs) < 2:
+    if len(runs) != 2:
         raise ValueError(f"{run}: expected the sparam runs at the chosen bias code and at code 15")
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for folder, label in ((runs[0], "chosen codes"), (runs[-1], "bias code 15")):
+    chosen = int(_printed(run / "command.log", "bias_code"))
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    for folder, label in ((runs[0], f"bias code {chosen} (chosen)"), (runs[1], "bias code 15")):
         network = rf.s_network(rf.find_plot(rf.read_raw(folder / "sparam.raw"), rf.SP_PLOT))
         axes.plot(network.f / 1e9, network.s_db[:, 0, 0], label=label)
     axes.axhline(-8, color="grey", linewidth=0.8)
+    axes.axvspan(*(band / 1e9 for band in rf.S11_BAND), color="grey", alpha=0.1)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
-    axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    _save(figure, axes, target)
+
+
+def noise_bias_codes(runs: Path, target: Path) -> None:
+    noise = [figures.noise(_run(runs / f"typical_bias_code_{code}.0"))["nf_db"] for code in trim.BIAS_CODES]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    axes.plot(trim.BIAS_CODES, noise, marker="o")
+    axes.set_xlabel("bias code")
+    axes.set_ylabel("noise figure at 2.45 GHz (dB)")
+    axes.set_ylim(0, None)
+    _save(figure, axes, target)
+
+
+def peak_spread(runs: Path, target: Path) -> None:
+    before, after = [], []
+    for corner in CORNERS:
+        before.append(figures.ac(_run(runs / "ac" / corner))["fpeak_mhz"])
+        after.append(_printed(_run(runs / "trim" / corner) / "command.log", "fpeak_mhz"))
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    places = np.arange(len(CORNERS))
+    axes.axhspan(2400, 2500, color="grey", alpha=0.15)
+    axes.axhline(rf.CARRIER / 1e6, color="grey", linewidth=0.8)
+    axes.plot(places, before, "o", label="nominal codes")
+    axes.plot(places, after, "s", label="after trim")
+    axes.set_xticks(places, [corner.replace("_", " ") for corner in CORNERS])
+    axes.set_ylabel("peak-gain frequency (MHz)")
+    axes.legend(fontsize=8)
+    _save(figure, axes, target)
+
+
+def model_against_transistors(runs: Path, target: Path) -> None:
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2", "C3")):
+        run = _run(runs / "trim" / corner)
+        bias = int(_printed(run / "command.log", "bias_code"))
+        transistors = rf.find_plot(rf.read_raw(sorted(run.glob("*_ac"))[0] / "ac.raw"), rf.AC_PLOT)
+        model = rf.find_plot(rf.read_raw(_one(run, "*_model_check") / f"scan_{bias}"), rf.AC_PLOT)
+        axes.plot(transistors.frequency / 1e9, _gain_db(transistors), color=colour, label=corner.replace("_", " "))
+        axes.plot(model.frequency / 1e9, _gain_db(model), color=colour, linestyle="--")
+    axes.axvline(rf.CARRIER / 1e9, color="grey", linewidth=0.8)
+    axes.set_xlim(2.0, 2.9)
+    axes.set_ylim(10, None)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("voltage gain (dB)")
+    axes.set_title("after trim: transistors (solid) and model (dashed)", fontsize=9)
+    axes.legend(fontsize=7)
+    _save(figure, axes, target)
 
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
-        print("usage: python -m ruddertune.plots TRIM_RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+        print("usage: python -m ruddertune.plots RUNS_FOLDER OUTPUT_FOLDER", file=sys.stderr)
         return 2
-    run, output = Path(argv[1]), Path(argv[2])
+    runs, output = Path(argv[1]), Path(argv[2])
     try:
-        gain_curves(run, output / "gain_tank_codes.png")
-        input_match(run, output / "input_match.png")
-    except ValueError as error:
+        gain_curves(runs / "tank_codes" / "spec" / "ac", output / "gain_tank_codes.png")
+        input_match(runs / "corners" / "spec" / "trim" / "typical", output / "input_match.png")
+        noise_bias_codes(runs / "bias_codes" / "spec" / "noise", output / "nf_bias_codes.png")
+        peak_spread(runs / "corners" / "spec", output / "fpeak_corners.png")
+        model_against_transistors(runs / "corners" / "spec", output / "model_against_transistors.png")
+    except (ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,11 +1,14 @@
-"""Production trim of ruddertune and its confirmation on the transistors.
+"""Production trim of ruddertune on its model, and the rows on the transistors at the model's codes.
 
 The tank code is the one whose peak-gain frequency lies nearest 2.45 GHz at the
 nominal bias code. The bias code is then the lowest whose gain at 2.45 GHz has
 1 dB over the specification's 15 dB, and the tank is scanned once more at that
 bias code, because the bias current pulls the peak by several MHz. Codes are
-chosen once per die at 1.2 V and 27 C, and held for every measurement at the
-corner's own supply and temperature.
+chosen once per die at 1.2 V and 27 C, on a model card fitted at those
+conditions, and held for every measurement at the corner's own supply and
+temperature. The transistors are measured at exactly those codes and never
+choose again; a second card, fitted at the corner's own conditions, gives the
+model's figures that the rows compare with them.
 """
 
 from __future__ import annotations

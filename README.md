@@ -2,20 +2,9 @@
 
 ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, and the macro holds no logic. The trim procedure in `python/ruddertune/trim.py` picks the tank code whose gain peak lies nearest 2.45 GHz, then the lowest bias code with 1 dB of gain over the specification's 15 dB. Codes are chosen once per die at 1.2 V and 27 C and held over supply and temperature.
 
-Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim. The core, which holds the input and cascode devices with Cb, the bias mirror with its DAC and the cap bank, is drawn by layout/core.py and extracted, and every figure after trim comes from ngspice on the extracted core. The buffer, the supply filter and the tank decoupling are still schematics with estimated wire loads. This page serves as the datasheet until the Verilog-A model and the datasheet of its own come.
+Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim. The core, which holds the input and cascode devices with Cb, the bias mirror with its DAC and the cap bank, is drawn by layout/core.py and extracted, and every figure after trim comes from ngspice on the extracted core. The buffer, the supply filter and the tank decoupling are still schematics with estimated wire loads. The trim chooses its codes on a Verilog-A model of the macro, fitted at each corner from block benches on the extracted core, and every row is then measured on the transistors at the model's codes. doc/datasheet.md is the datasheet: block diagram, pins, application circuit, electrical table, trim procedure, model and layout.
 
-## Block diagram
-
-```
-                 off-chip |                       ruddertune
- 50 ohm --- Lg 7.5 nH ----- RFIN --Cb 5 pF--+-- M1 gate     VDD --+-- load coil 3 nH --+-- tank --> M3 follower --> OUT --> mixer
-            (Q = 30)      |                 |                     |   (Q = 10)         |               |               (150 fF)
-                          |       R_iso 23 kohm (rppd)            +-- decap 57 pF      +-- bank T[2:0] M4 sink (vbn)
- IREF 100 uA -------------------- replica + DAC B[3:0]            |                        (to VDD)
-                          |                                       +-- rsil 200 ohm, 10 pF -- VDDF --> M2 gate, bias mirrors
-                          |       M1 source -- Ls 1.2 nH (Q = 10) -- GND
-                          |       M1 drain -- M2 cascode -- tank
-```
+## Blocks
 
 | Block | File | Contents |
 |---|---|---|
@@ -27,6 +16,7 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 | Tank decoupling | circuits/lna_decap.spice | 57 pF in twelve cmim plates |
 | Core | circuits/lna_core.spice | the input stage, the bias and the bank with the wiring between them; drawn by layout/core.py |
 | Top level | circuits/ruddertune.spice | the core, the buffer, the filter, the decoupling, the lumped coils of circuits/coils.spice and estimated wire loads outside the core |
+| Model | model/ruddertune.va | small-signal Verilog-A model of the macro with both codes as instance parameters, compiled by OpenVAF in the build; python/ruddertune/fit.py fits its card from benches/fit_*.sp |
 
 ## Results
 
@@ -73,12 +63,12 @@ signoff/lna_core.toml ends in SIGNOFF PASS: the kit's DRC, LVS and extraction pa
 
 ## Set-up
 
-The project needs ngspice 45, Python 3.11 with `venv`, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it runs the layout scripts with the kit's PCells), and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list below. The Makefile builds a venv under `build/` with the pinned numpy, scikit-rf, matplotlib and pytest from PyPI.
+The project needs ngspice 45, OpenVAF with GNU `ld` (Debian's binutils) for the model, Python 3.11 with `venv`, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it runs the layout scripts with the kit's PCells), and `signoff`, the project's sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list below. The Makefile builds a venv under `build/` with the pinned numpy, scikit-rf, matplotlib and pytest from PyPI.
 
 Two commands set up and run everything on a fresh clone:
 
 ```
-make trim     # draws and extracts the core, then the trim at the typical corner: the chosen codes and every figure after trim
+make trim     # compiles the model, draws and extracts the core, then the trim at the typical corner: the codes, and the model's and the transistors' figures side by side
 make check    # draws the core, pytest, make rules, then signoff run on every configuration in signoff/, whole
 ```
 
@@ -86,35 +76,7 @@ make check    # draws the core, pytest, make rules, then signoff run on every co
 
 ## Layout
 
-layout/core.py draws lna_core from the kit's SG13_dev PCells into build/layout/lna_core.gds (`make layout`), one region function for each block with the placement and wiring written out. The GDS is never committed; doc/lna_core_layout.png is drawn from it by layout/picture.py (`make layout-png`).
-
-![lna_core as drawn by layout/core.py](doc/lna_core_layout.png)
-
-The core is 387 x 121.5 um (47020 um2). Cb's five plates sit at the west end under the RFIN line. M1 and M2 lie in one device row south-east of them, M2 beside M1 on a shared drain band, and the two replica fingers just west of M1 in the same orientation. M1's 60 gate fingers lie between two dummy fingers, strapped in metal with a contact at every finger pair and fed from the Cb side along TopMetal1, and the source strap runs straight down to the src pin. The bias region lies east: the reference, base and trim units in one common-centroid array, each leg point-symmetric about the centre slot and the array ringed by dummy units, the switches and collectors beside it, and the PMOS mirror units interleaved in a row of their own. R_iso and the 3.75 pF rep capacitor sit between the input stage and the array. The bank lies north, its units mirrored about the tank stub with the weights interleaved, and the fixed plate at the west end of the tank bus.
-
-The script prints the figures that capacitance-only extraction leaves out, from the drawing itself:
-
-| Figure | Value | Used for |
-|---|---|---|
-| Gate feed from the Cb plates to M1's fingers | 0.83 ohm | project row gate_feed, at most 2 ohm |
-| Along one gate finger | 1.20 ohm | reported |
-| Source strap to the src pin | 15.0 um long, 31.92 um wide | its inductance, about 3.4 pH, is added to the Ls model in circuits/coils.spice |
-
-layout/rules.py (`make rules`) measures two of the kit's rules on the GDS as figures of record: the largest distance from N+ outside a well to a substrate tie (LU.b, 20 um) and the smallest space beside each wide line. The kit's DRC, LVS and extraction inside `signoff run signoff/lna_core.toml` stay the gate.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| RFIN | input | RF input from the off-chip Lg, DC-blocked inside |
-| OUT | output | buffer output into the mixer's 150 fF, DC level 0.37 to 0.65 V over the corners |
-| IREF | input | 100 uA reference current into the pin |
-| T0, T1, T2 | input | tank code, T0 the LSB; a high bit takes its capacitors out, so the peak rises with the code |
-| B0 to B3 | input | bias code, B0 the LSB; M1 carries about 30 IREF (16 + B) / 16, 3.28 mA at code 0 at the typical corner and 2.63 to 3.73 mA over the corners (bias bench, extracted core) |
-| VDD | supply | 1.08 to 1.32 V, shared with baseband logic |
-| GND | ground | |
-
-The nominal codes, used when no trim has run, are T = 4 and B = 0.
+layout/core.py draws lna_core from the kit's SG13_dev PCells into build/layout/lna_core.gds (`make layout`), one region function for each block with the placement and wiring written out. The GDS is never committed; doc/lna_core_layout.png is drawn from it by layout/picture.py (`make layout-png`). layout/rules.py (`make rules`) measures LU.b and the wide-line spaces on the GDS as figures of record, while the kit's DRC, LVS and extraction inside `signoff run signoff/lna_core.toml` stay the gate. The datasheet describes the floorplan and the figures that the script prints from the drawing.
 
 ## Benches
 
@@ -126,7 +88,8 @@ The bench board (benches/board.spice) gives the 50 ohm source as an ngspice port
 | tran | gain_db of a 2.45 GHz tone from the operating point, the gate bias it started from, idle power |
 | startup | settle_us: a 100 ns supply and IREF ramp to the gate bias within 1 % |
 | noise, sparam, supply, stability, power | nf_db, s11_db and s21_db, rejection_db, mu_min, power_mw |
-| trim | the chosen codes and every figure after trim, also at bias codes 0 and 15 |
+| trim | fits the model's two cards, chooses the codes on the model, then prints every figure after trim on the transistors (also at bias codes 0 and 15), the model's figures at the same codes and its errors |
+| fit_input, fit_tank, fit_buffer | run by the trim bench: the input stage at bias codes 0, 8 and 15, the tank at every tank code and the buffer, read at the core's pins with lna_core whole and its real neighbours (benches/surroundings.spice) |
 | bias, bank | M1's current over all 16 bias codes and the DAC error, and the tank's peak at all 8 codes, both read at the core's pins with lna_core whole, its coils, decoupling and loads |
 | core (signoff/lna_core.toml) | voltage gain at 2.45 GHz at the nominal codes, the core extracted and the other blocks as its loads |
 | layout, rules (signoff/lna_core.toml) | the gate feed and source strap from the drawing; the LU.b tie distance and the wide-line spaces from the GDS |
@@ -145,19 +108,12 @@ That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the ve
 | `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (lna_core extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (lna_core extracted) |
 | `make noise-rf` | NF with the kit's RF MOS model (rfmode = 1) on M1 and M2 beside the ordinary model, and M1's gate resistance, doc/records/noise_rfmode.txt (schematics) |
-| `make plots` | the two plots below, from the typical trim on the extracted core |
-
-The two plots below were made by `make plots` from the typical trim run on the extracted core with Lg 7.5 nH (codes 3 and 0): the voltage gain at each tank code with bias code 0, and S11 over the band at the chosen codes and at bias code 15.
-
-![Voltage gain against frequency at each tank code, typical corner](doc/gain_tank_codes.png)
-
-![S11 from 2.40 to 2.50 GHz at the typical corner](doc/input_match.png)
+| `make plots` | the datasheet's plots under doc/, from runs of the ac, noise and trim benches under build/plots (lna_core extracted) |
 
 ## Open items
 
 signoff/pending lists what is not met or not built, and `.ci/run` prints it after every run:
 
-- the Verilog-A model, the trim running on it, its two project rows and the planted circuit fault that moves a figure of the model; these come with the model;
 - crossings_dac: at the fast crossings of `make crossings` on the extracted core the DAC error reaches 10.5 % (fast MOS, 85 C, 1.08 V) and 15.9 % (fast MOS, wcs passives), 19.6 % over mismatch, against the project's 3 %; the sign-off corners meet it, and every other row is met at the four crossings. Three recorded attempts at a replica that follows M1's drain did not hold at every corner (doc/failures.rst, DAC error at the fast crossings);
 - rules_bench, a tool item: signoff takes a command bench's figures only from a bench that reads $SIGNOFF_NETLIST, so the LU.b and wide-line stretch rows of signoff/lna_core.toml print as not measured there; `make rules`, inside `make check`, runs layout/rules.py and prints them.
 

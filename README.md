@@ -20,7 +20,7 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 0d5bd24, which ran `make check` (`signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 4 min 9 s on 8 cores. An earlier clean-clone run of commit 5d810ef gave the same figures. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that layout/core.py drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench at the codes it chose, which were set at 1.2 V and 27 C on each corner's process.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 93c3aaf with an empty HOME, which ran `make check` (pytest, `make rules`, and `signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 8 min 38 s on 8 cores. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that layout/core.py drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench, which chose the codes on the model card fitted at 1.2 V and 27 C on each corner's process and then measured the transistors at those codes. The model rows compare the card fitted at the corner's own supply and temperature with the transistors at the same codes.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 0d
 | Supply rejection at 2.45 GHz (dB) | at least 20 | 49.0 | 48.7 | 49.4 | 48.4 | extracted core |
 | Least mu, 0.1 to 10 GHz | above 1 | 2.50 | 2.49 | 2.49 | 2.45 | extracted core |
 | Supply power at 1.2 V, 27 C (mW) | at most 11 at typical | 7.43 | | | | extracted core |
-| Model against transistors (dB) | at most 1 | pending | pending | pending | pending | |
+| Model against transistors, gain at 2.45 GHz (dB) | at most 1 | 0.001 | 0.006 | 0.005 | 0.004 | model and extracted core |
 | Peak-gain frequency untrimmed, nominal codes (MHz) | reported | 2478 | 2395 | 2400 | 2573 | extracted core |
 | Untrimmed transient gain, nominal codes (dB) | at least 15 | 27.01 | | | | extracted core |
 
@@ -53,11 +53,13 @@ The project's own rows hold every bias code, not only the one the trim picks, an
 | Worst S11 at bias code 15 (dB) | at most -8 | -18.4 | -18.3 | -18.4 | -18.0 | extracted core |
 | Least mu at bias code 15 | above 1 | 2.50 | 2.48 | 2.48 | 2.46 | extracted core |
 | Move of OUT's bias and supply current with port 2 on (%) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | extracted core |
+| Model against transistors, peak-gain frequency (MHz) | at most 10 | 2.0 | 1.4 | 1.3 | 2.2 | model and extracted core |
+| Model against transistors, gain at bias code 15 (dB) | at most 1 | 0.005 | 0.015 | 0.001 | 0.009 | model and extracted core |
 | Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.70 | 0.83 | 0.81 | 0.58 | extracted core |
 | Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 20.98 | 19.37 | 20.28 | 20.00 | extracted core |
 | M1's gate feed (ohm) | at most 2 | 0.83 | | | | the drawing, layout/core.py |
 
-signoff/lna_core.toml ends in SIGNOFF PASS: the kit's DRC, LVS and extraction pass on the core, core_gain and gate_feed are met, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. The core's area is 47020 um2. signoff/ruddertune.toml ends in SIGNOFF OPEN: every row is met except the model row, which is not measured because the Verilog-A model is not built yet, and the planted circuit fault (the buffer's ports swapped at the top level) is caught. Both configurations passed their lock comparison in that run.
+Both configurations end in SIGNOFF PASS. In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, core_gain and gate_feed are met, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. The core's area is 47020 um2. In signoff/ruddertune.toml all 23 rows are met, and both circuit faults are caught: the buffer's ports swapped at the top level (function_typical reads 5.97 dB) and the follower typed ten times wide, which the fit carries into the model's tank (fpeak reads 183 to 261 MHz after trim at the four corners). Both configurations passed their lock comparison.
 
 `make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.20 um on Metal3 and 1.00 um on Metal5. No Metal1, Metal2 or Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound.
 

@@ -47,7 +47,7 @@ The nominal codes, for a die that has not been trimmed, are T = 4 and B = 0. Tri
 
 ## Electrical characteristics
 
-Every figure after trim comes from the trim bench of `make plots` at commit 9d4d41c (build/plots/corners), which chose the codes on the model at 1.2 V and 27 C on each corner's process and measured the transistors at those codes at the corner's own supply and temperature. The transistor figures run on lna_core as Magic extracted it from the drawn GDS (capacitance only), with the buffer, the filter and the decoupling as schematics. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). Minimum and maximum are taken over the four corners.
+Every figure after trim comes from the trim bench of `make plots` at commit 9d4d41c (build/plots/corners), and the CI run of commit 93c3aaf gave the same values for every row it holds. The trim bench chose the codes on the model at 1.2 V and 27 C on each corner's process and measured the transistors at those codes at the corner's own supply and temperature. The transistor figures run on lna_core as Magic extracted it from the drawn GDS (capacitance only), with the buffer, the filter and the decoupling as schematics. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). Minimum and maximum are taken over the four corners.
 
 | Parameter | Limit | Min | Typical | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Every figure after trim comes from the trim bench of `make plots` at commit 9d4d
 | Model against transistors, peak frequency | at most 10 | 1.3 | 2.0 | 2.2 | MHz | model and extracted core |
 | Model against transistors, gain at bias code 15 | at most 1 | 0.001 | 0.005 | 0.015 | dB | model and extracted core |
 
-The specification states supply power at the typical corner only; the other corners are shown for the supply's budget. The gain over ten fixed-seed mismatch samples at the typical corner, the DAC's linearity and the start-up time are held by rows of their own, and the README's results table gives them from the CI run that it names.
+The specification states supply power at the typical corner only; the other corners are shown for the supply's budget. Over ten fixed-seed mismatch samples at the typical corner the gain after trim stays between 26.74 and 27.07 dB (CI run of commit 93c3aaf). The DAC's linearity and the start-up time are held by rows of their own, and the README's results table gives them from that run.
 
 ## Tuning range and trim
 

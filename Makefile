@@ -57,7 +57,7 @@ sim: venv model
 
 # datasheet plots, each from a run under build/plots on the extracted core; the PNGs under doc/ are made here
 PLOT_CORNERS := typical,slow_hot,slow_cold,fast_cold
-plots: venv model layout
+plots: venv model layout-png
 	rm -rf build/plots
 	signoff sim $(CONFIG) ac --corner typical --at tank_code=$(shell seq -s, 0 7) --samples 0 --out build/plots/tank_codes
 	signoff sim $(CONFIG) noise --corner typical --at bias_code=$(shell seq -s, 0 15) --samples 0 --out build/plots/bias_codes

@@ -123,7 +123,7 @@ The feedback term k v(tank) carries what M1's Cgd does through the cascode node:
 
 The parameters come from three block benches on the extracted core, each instantiating lna_core whole with its coils, decoupling, loads and the board's source (benches/surroundings.spice), and reading the core's pins at 2.45 GHz. The input bench (benches/fit_input.sp) runs bias codes 0, 8 and 15 and the tank bench (benches/fit_tank.sp) the eight tank codes, each code driven once from the RF port and once with 1 A into the tank. These two states give the tank's open-loop impedance, the stage's gain, the loop and the feedback exactly at 2.45 GHz. The buffer bench (benches/fit_buffer.sp) gives a_buf. The equations are written out at the head of python/ruddertune/fit.py, and tests/test_fit.py checks each on a synthetic network with a known answer. Code 8 is kept out of the fit and shows how well the power law holds between the ends: within 3 % for every part at every corner.
 
-Because a die is trimmed at 1.2 V and 27 C but used over the whole range, the trim bench fits two cards at each corner: one at the trim's conditions, on which the procedure chooses, and one at the corner's own supply and temperature, against which the rows compare the model with the transistors. Both are written into the trim's run folder as card_trim.spice and card_corner.spice. Typical card values (corner card, typical corner): R_in 49.0 ohm, C_in 0.384 pF, gm 21.6 mS, k_r 0.0168, gamma 0.42, c_t0 1.485 pF with each unit bit taking out about 48 fF, a_buf 0.753, supply current 6.20 mA, r_iref 3.93 kohm.
+Because a die is trimmed at 1.2 V and 27 C but used over the whole range, the trim bench fits two cards at each corner: one at the trim's conditions, on which the procedure chooses, and one at the corner's own supply and temperature, against which the rows compare the model with the transistors. Both are written into the trim's run folder as card_trim.spice and card_corner.spice. Typical card values (corner card, typical corner, from the `make plots` run above): R_in 49.0 ohm, C_in 0.384 pF, gm 21.6 mS, k_r 0.0168, gamma 0.42, c_t0 1.485 pF with each unit bit taking out about 48 fF, a_buf 0.753, supply current 6.20 mA, r_iref 3.93 kohm.
 
 ![Voltage gain after trim at each corner, transistors and model](model_against_transistors.png)
 

@@ -7,7 +7,7 @@ itank 0 tank dc 0 ac 1
 
 .control
 set filetype=ascii
-ac lin 3 2.40g 2.50g
+ac lin 1 2.45g 2.45g
 write buffer frequency v(tank) v(out)
 .endc
 .end

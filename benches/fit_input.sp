@@ -19,25 +19,25 @@ foreach code 0 8 15
 
   * RF drive: input impedance and the tank's response
   alter vrf acmag = 1
-  ac lin 3 2.40g 2.50g
+  ac lin 1 2.45g 2.45g
   write input_rf_$code frequency v(rfin) i(vin) v(tank)
   alter vrf acmag = 0
 
   * the tank's own impedance with the input terminated
   alter itank acmag = 1
-  ac lin 3 2.40g 2.50g
+  ac lin 1 2.45g 2.45g
   write input_tank_$code frequency v(rfin) i(vin) v(tank)
   alter itank acmag = 0
 
   * VDDF's impedance and its pull on the tank
   alter ivddf acmag = 1
-  ac lin 3 2.40g 2.50g
+  ac lin 1 2.45g 2.45g
   write input_vddf_$code frequency v(vddf) v(tank)
   alter ivddf acmag = 0
 
-  * noise at the tank; the port makes none
+  * Noise at the tank; the port makes none. The spectrum is the plot before the
+  * integrated noise, and a one-point run left none there, so this one keeps three.
   noise v(tank) vrf lin 3 2.40g 2.50g
-  * the spectrum is the plot before the integrated noise
   setplot previous
   write input_noise_$code frequency onoise_spectrum
   destroy all

@@ -14,12 +14,12 @@ while code < 8
 
   * RF drive, so the stage's own pull on the tank can be taken out
   alter vrf acmag = 1
-  ac lin 3 2.40g 2.50g
+  ac lin 1 2.45g 2.45g
   write tank_rf_$&code frequency v(rfin) i(vin) v(tank)
   alter vrf acmag = 0
 
   alter itank acmag = 1
-  ac lin 3 2.40g 2.50g
+  ac lin 1 2.45g 2.45g
   write tank_probe_$&code frequency v(rfin) i(vin) v(tank)
   alter itank acmag = 0
   destroy all

@@ -10,6 +10,7 @@ from ruddertune import corner, fit, rf, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 W0 = fit.W0
+FREQUENCIES = (2.40e9, 2.45e9, 2.50e9)
 
 
 # equations on synthetic networks with known answers
@@ -71,7 +72,7 @@ def test_series_capacitance_needs_a_capacitive_remainder():
 
 
 def test_two_states_without_input_current_fail():
-    plot = _plot(fit.FIT_FREQUENCIES, **{"v(rfin)": [1, 1, 1], "i(vin)": [0, 0, 0], "v(tank)": [1, 1, 1]})
+    plot = _plot(FREQUENCIES, **{"v(rfin)": [1, 1, 1], "i(vin)": [0, 0, 0], "v(tank)": [1, 1, 1]})
     with pytest.raises(fit.FitError, match="no input current"):
         fit.two_states(plot, plot)
 
@@ -120,7 +121,7 @@ def _plot(frequencies, **vectors):
 
 
 def test_value_at_the_carrier():
-    plot = _plot(fit.FIT_FREQUENCIES, **{"v(tank)": [1, 2 + 1j, 3]})
+    plot = _plot(FREQUENCIES, **{"v(tank)": [1, 2 + 1j, 3]})
     assert fit.at_carrier(plot, "v(tank)") == 2 + 1j
 
 
@@ -131,7 +132,7 @@ def test_value_off_the_grid_fails():
 
 
 def test_value_that_is_not_a_number_fails():
-    plot = _plot(fit.FIT_FREQUENCIES, **{"v(tank)": [1, math.nan, 3]})
+    plot = _plot(FREQUENCIES, **{"v(tank)": [1, math.nan, 3]})
     with pytest.raises(fit.FitError):
         fit.at_carrier(plot, "v(tank)")
 
@@ -147,18 +148,6 @@ def test_card_lacking_a_parameter_fails():
     card = fit.Card({name: 1.0 for name in fit.CARD_ORDER if name != "gamma"})
     with pytest.raises(fit.FitError, match="gamma"):
         card.text("test")
-
-
-def test_echoed_figure_once(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("isup_ma_0 = 6.2\n")
-    assert fit._echoed(log, "isup_ma_0") == 6.2
-    log.write_text("isup_ma_0 = 6.2\nisup_ma_0 = 6.3\n")
-    with pytest.raises(fit.FitError):
-        fit._echoed(log, "isup_ma_0")
-    log.write_text("isup_ma_0 = nan-ish\n")
-    with pytest.raises(fit.FitError):
-        fit._echoed(log, "isup_ma_0")
 
 
 # the model's comparison

@@ -1,6 +1,6 @@
 import pytest
 
-from ruddertune import trim
+from ruddertune import figures, rf, trim
 
 
 # tank code by nearest peak
@@ -111,15 +111,17 @@ def test_trim_header_without_temperature_fails():
         trim.trim_header(".lib x mos_tt\n.param vdd=1.2\n")
 
 
-def test_echoed_figure(tmp_path):
-    (tmp_path / "run.log").write_text("power_mw = 7.25\n")
-    assert trim._echoed(tmp_path, "power_mw") == 7.25
-    (tmp_path / "run.log").write_text("power_mw = nan\n")
-    with pytest.raises(trim.TrimError):
-        trim._echoed(tmp_path, "power_mw")
-    (tmp_path / "run.log").write_text("other = 1\n")
-    with pytest.raises(trim.TrimError):
-        trim._echoed(tmp_path, "power_mw")
+def test_printed_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("power_mw = 7.25\n")
+    assert figures.printed(log, "power_mw") == 7.25
+    for garbled in ("power_mw = nan\n", "power_mw = 7.25 mW?\n", "power_mw = seven\n", "other = 1\n",
+                    "power_mw = 7.25\npower_mw = 7.30\n"):
+        log.write_text(garbled)
+        with pytest.raises(rf.MeasurementError):
+            figures.printed(log, "power_mw")
+    with pytest.raises(OSError):
+        figures.printed(tmp_path / "missing.log", "power_mw")
 
 
 def test_failed_simulation_raises(tmp_path):

@@ -2,13 +2,29 @@
 
 from __future__ import annotations
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from . import rf
 
 CARRIER_MHZ = rf.CARRIER / 1e6
+
+
+def printed(log: Path, name: str) -> float:
+    """A figure that a deck or command printed once as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise rf.MeasurementError(f"{log}: expected one line '{name} = value', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise rf.MeasurementError(f"{log}: '{name} = {found[0]}' is not a number")
+    return value
 
 
 def _plot(folder: Path, name: str, kind: str) -> rf.Plot:

@@ -43,10 +43,9 @@ from typing import Callable
 
 import numpy as np
 
-from . import rf
+from . import figures, rf
 
 W0 = 2 * math.pi * rf.CARRIER
-FIT_FREQUENCIES = (2.40e9, 2.45e9, 2.50e9)
 INPUT_CODES = (0, 8, 15)
 TANK_CODES = tuple(range(8))
 IREF = 100e-6
@@ -94,17 +93,12 @@ class Card:
 
 def at_carrier(plot: rf.Plot, name: str) -> complex:
     """One vector's value at exactly 2.45 GHz."""
-    return at(plot, name, rf.CARRIER)
-
-
-def at(plot: rf.Plot, name: str, frequency: float) -> complex:
-    sweep = plot.frequency
-    hits = np.flatnonzero(np.isclose(sweep, frequency, rtol=1e-9, atol=0))
+    hits = np.flatnonzero(np.isclose(plot.frequency, rf.CARRIER, rtol=1e-9, atol=0))
     if len(hits) != 1:
-        raise FitError(f"{plot.origin}: no single point at {frequency / 1e9:g} GHz")
+        raise FitError(f"{plot.origin}: no single point at 2.45 GHz")
     value = complex(plot[name][hits[0]])
     if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-        raise FitError(f"{plot.origin}: {name} is not a number at {frequency / 1e9:g} GHz")
+        raise FitError(f"{plot.origin}: {name} is not a number at 2.45 GHz")
     return value
 
 
@@ -196,16 +190,6 @@ def channel_gamma(noise_v2: float, states: TwoStates, gm: float, r_vddf: float, 
 
 # benches
 
-def _echoed(log: Path, name: str) -> float:
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise FitError(f"{log}: expected one line '{name} = value', found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise FitError(f"{log}: '{name} = {found[0]}' is not a number") from None
-
-
 def _plot(folder: Path, name: str, kind: str = rf.AC_PLOT) -> rf.Plot:
     return rf.find_plot(rf.read_raw(folder / name), kind)
 
@@ -224,13 +208,13 @@ def input_stage(folder: Path, temperature_c: float) -> tuple[dict[str, float], d
         found[code] = {
             "r_in": loop.real, "c_in": c_in, "k_r": feedback.real, "tau_k": feedback.imag / W0,
             "gm": stage.real, "tau_gm": stage.imag / W0,
-            "i_dd": _echoed(folder / "run.log", f"isup_ma_{code}") * 1e-3,
+            "i_dd": figures.printed(folder / "run.log", f"isup_ma_{code}") * 1e-3,
         }
 
     top = INPUT_CODES[-1]
     moved = (1 / states[top].open_tank() - 1 / states[0].open_tank())
     parameters = {"l_in": LS, "r_ls": LS_LOSS, "c_bias": moved.imag / W0, "g_bias": moved.real,
-                  "r_iref": _echoed(folder / "run.log", "viref_v_0") / IREF}
+                  "r_iref": figures.printed(folder / "run.log", "viref_v_0") / IREF}
     checks = {}
     for name in BIAS_PARTS:
         power = exponent(found[0][name], found[top][name], top)

@@ -40,13 +40,6 @@ def _save(figure, axes, target: Path) -> None:
     plt.close(figure)
 
 
-def _printed(log: Path, name: str) -> float:
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{log}: expected one line '{name} = value', found {len(found)}")
-    return float(found[0])
-
-
 def _one(folder: Path, pattern: str) -> Path:
     found = sorted(folder.glob(pattern))
     if len(found) != 1:
@@ -71,7 +64,7 @@ def input_match(run: Path, target: Path) -> None:
     runs = sorted(run.glob("*_sparam"))
     if len(runs) != 2:
         raise ValueError(f"{run}: expected the sparam runs at the chosen bias code and at code 15")
-    chosen = int(_printed(run / "command.log", "bias_code"))
+    chosen = int(figures.printed(run / "command.log", "bias_code"))
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     for folder, label in ((runs[0], f"bias code {chosen} (chosen)"), (runs[1], "bias code 15")):
         network = rf.s_network(rf.find_plot(rf.read_raw(folder / "sparam.raw"), rf.SP_PLOT))
@@ -98,7 +91,7 @@ def peak_spread(runs: Path, target: Path) -> None:
     before, after = [], []
     for corner in CORNERS:
         before.append(figures.ac(_run(runs / "ac" / corner))["fpeak_mhz"])
-        after.append(_printed(_run(runs / "trim" / corner) / "command.log", "fpeak_mhz"))
+        after.append(figures.printed(_run(runs / "trim" / corner) / "command.log", "fpeak_mhz"))
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     places = np.arange(len(CORNERS))
     axes.axhspan(2400, 2500, color="grey", alpha=0.15)
@@ -115,7 +108,7 @@ def model_against_transistors(runs: Path, target: Path) -> None:
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2", "C3")):
         run = _run(runs / "trim" / corner)
-        bias = int(_printed(run / "command.log", "bias_code"))
+        bias = int(figures.printed(run / "command.log", "bias_code"))
         transistors = rf.find_plot(rf.read_raw(sorted(run.glob("*_ac"))[0] / "ac.raw"), rf.AC_PLOT)
         model = rf.find_plot(rf.read_raw(_one(run, "*_model_check") / f"scan_{bias}"), rf.AC_PLOT)
         axes.plot(transistors.frequency / 1e9, _gain_db(transistors), color=colour, label=corner.replace("_", " "))

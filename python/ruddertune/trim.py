@@ -13,7 +13,6 @@ model's figures that the rows compare with them.
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import shutil
@@ -213,7 +212,7 @@ def measure(sim: Simulator, trim: Trim) -> dict[str, float]:
     results["fpeak_error_mhz"] = abs(chosen["fpeak_mhz"] - TARGET_HZ / 1e6)
     results["rejection_db"] = figures.supply(sim.deck("supply", tank, bias))["rejection_db"]
     results["port_bias_shift_pct"] = bias_shift_pct(runs["ac"], [runs["sparam"], runs["stability"]])
-    results["power_mw"] = _echoed(sim.deck("power", tank, bias), "power_mw")
+    results["power_mw"] = figures.printed(sim.deck("power", tank, bias) / "run.log", "power_mw")
     results["tran_gain_db"] = figures.tran(sim.deck("tran", tank, bias))["gain_db"]
 
     # every bias code must hold match and noise, so both ends of the DAC are shown too
@@ -227,27 +226,12 @@ def bias_shift_pct(reference: Path, runs: list[Path]) -> float:
     """Largest move of OUT's DC level or the supply current from the reference run, in percent."""
     shift = 0.0
     for name in ("vout_dc_v", "isup_ma"):
-        base = _echoed(reference, name)
+        base = figures.printed(reference / "run.log", name)
         if base == 0:
             raise TrimError(f"{reference / 'run.log'}: {name} is zero")
         for run in runs:
-            shift = max(shift, abs(_echoed(run, name) / base - 1) * 100)
+            shift = max(shift, abs(figures.printed(run / "run.log", name) / base - 1) * 100)
     return shift
-
-
-def _echoed(folder: Path, name: str) -> float:
-    """A figure that the deck itself printed as 'name = value'."""
-    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE)
-    found = pattern.findall((folder / "run.log").read_text(errors="replace"))
-    if len(found) != 1:
-        raise TrimError(f"{folder / 'run.log'}: expected one line '{name} = value', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise TrimError(f"{folder / 'run.log'}: '{name} = {found[0]}' is not a number")
-    return value
 
 
 def model_figures(sim: Simulator, card: Path, trim: Trim) -> dict[str, float]:

@@ -31,7 +31,7 @@ The core (input stage with Cb, the bias with its DAC, the bank) is drawn by layo
 | VDD | supply | 1.08 to 1.32 V |
 | GND | ground | |
 
-The nominal codes, for a die that has not been trimmed, are T = 4 and B = 0. Trim pins are static levels; the benches drive them from VDD or ground through 1 kohm.
+OUT's DC level comes from the ac deck at the nominal codes in the `make plots` run named below, IREF's voltage from the trim bench's input bench in that run, and M1's current from the bias bench in the CI run of commit 93c3aaf, all on the extracted core. The nominal codes, for a die that has not been trimmed, are T = 4 and B = 0. Trim pins are static levels; the benches drive them from VDD or ground through 1 kohm.
 
 ## Application circuit
 

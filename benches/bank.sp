@@ -14,8 +14,8 @@ iiref vdd iref 100u
 * core biased at bias code 0, with its coils, loads and supply blocks
 xcore rfin src tank iref 0 0 0 0 t0 t1 t2 vbn vddf vdd 0 lna_core
 rsource rfs 0 50
-lg rfs lg_mid 7.5n
-rlg lg_mid rfin {15.394e9*7.5n/30}
+lg rfs lg_mid 14.7n
+rlg lg_mid rfin {15.394e9*14.7n/30}
 xls src 0 coil_ls
 xload tank vdd coil_load
 xbuffer tank out vbn vdd 0 lna_buffer

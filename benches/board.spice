@@ -5,9 +5,9 @@
 * RF source: a 50 ohm port, noiseless in .noise, so NF refers to the source alone
 vrf rfs 0 dc 0 ac {rf_ac} sin(0 {rf_amp} 2.45g) portnum 1 z0 50
 
-* off-chip Lg, 7.5 nH with Q = 30 at 2.45 GHz
-lg rfs lg_mid 7.5n
-rlg lg_mid rfin {15.394e9*7.5n/30}
+* off-chip Lg, 14.7 nH with Q = 30 at 2.45 GHz
+lg rfs lg_mid 14.7n
+rlg lg_mid rfin {15.394e9*14.7n/30}
 
 * RF pad
 cpad rfin 0 50f

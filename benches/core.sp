@@ -4,7 +4,7 @@
 .include circuits/lna_decap.spice
 .include circuits/ruddertune.spice
 .include benches/board.spice
-.param tank_code=4 bias_code=0
+.param tank_code=4 bias_code=15
 .param rf_ac=1
 
 .control

@@ -1,7 +1,7 @@
 * ruddertune power: idle supply power, VDD pin and IREF
 .include circuits/ruddertune.spice
 .include benches/board.spice
-.param tank_code=4 bias_code=0
+.param tank_code=4 bias_code=15
 .csparam supply_v = {vdd}
 
 .control

@@ -1,7 +1,7 @@
 * ruddertune sparam: input match over the band, output port at the buffer
 .include circuits/ruddertune.spice
 .include benches/board.spice
-.param tank_code=4 bias_code=0
+.param tank_code=4 bias_code=15
 
 * port 2 behind a DC block, so its 50 ohm leaves the buffer's bias alone
 cblock out port2 1n

@@ -1,7 +1,7 @@
 * ruddertune startup: gate bias after a supply and IREF ramp
 .include circuits/ruddertune.spice
 .include benches/board.spice
-.param tank_code=4 bias_code=0
+.param tank_code=4 bias_code=15
 .param ramp_from=0 ramp_time=100n
 
 .control

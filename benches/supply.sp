@@ -1,7 +1,7 @@
 * ruddertune supply: supply-to-output gain against voltage gain at 2.45 GHz
 .include circuits/ruddertune.spice
 .include benches/board.spice
-.param tank_code=4 bias_code=0
+.param tank_code=4 bias_code=15
 .param rf_ac=1 sup_ac=0
 .csparam emf = {rf_ac}
 

@@ -20,8 +20,8 @@ cw_vbn vbn 0 10f
 
 * the bench board's source, quiet until a bench drives it, with a probe of the input current
 vrf rfs 0 dc 0 ac 0 portnum 1 z0 50
-lg rfs lg_mid 7.5n
-rlg lg_mid pad {15.394e9*7.5n/30}
+lg rfs lg_mid 14.7n
+rlg lg_mid pad {15.394e9*14.7n/30}
 cpad pad 0 50f
 vin pad rfin 0
 

@@ -1,7 +1,7 @@
 * ruddertune tran: 2.45 GHz tone from the operating point
 .include circuits/ruddertune.spice
 .include benches/board.spice
-.param tank_code=4 bias_code=0
+.param tank_code=4 bias_code=15
 .param rf_amp=2m
 .csparam tone_amp = {rf_amp}
 .csparam supply_v = {vdd}

@@ -12,10 +12,10 @@ cwind p n {cw}
 * prints it) adds 3.4 pH by Grover's formula for a flat strap. Extraction gives no inductance.
 .subckt coil_ls p n
 lstrap p strap 3.4p
-x1 strap n coil l=1.2n q=10 cw=5f
+x1 strap n coil l=1.5n q=10 cw=5f
 .ends coil_ls
 
 * tank coil from the tank to the tank supply node
 .subckt coil_load p n
-x1 p n coil l=3n q=10 cw=30f
+x1 p n coil l=1.05n q=10 cw=30f
 .ends coil_load

@@ -1,21 +1,26 @@
 * lna_amp: cascode input stage with its DC block
-.subckt lna_amp rfin gate drain src vddf gnd
+.subckt lna_amp rfin gate drain src vcas gnd
 
-* DC block, five 1 pF plates
-* The bottom plates face RFIN, whose low impedance hides their substrate capacitance.
+* DC block, two 1 pF plates
+* Small enough that the 90 kohm gate feed settles in about 1 us. The bottom plates
+* face RFIN, whose low impedance hides their substrate capacitance.
 xcb1 gate rfin cap_cmim w=25.8u l=25.8u
 xcb2 gate rfin cap_cmim w=25.8u l=25.8u
-xcb3 gate rfin cap_cmim w=25.8u l=25.8u
-xcb4 gate rfin cap_cmim w=25.8u l=25.8u
-xcb5 gate rfin cap_cmim w=25.8u l=25.8u
 
-* input device, 60 fingers of 4 um: C_g near 0.43 pF and gm near 38 mS at 3 mA
-xm1 cas gate src gnd sg13_lv_nmos w=240u l=0.13u ng=60
+* input device, 32 fingers of 4 um
+* Narrower than the power-constrained optimum of about 220 um: at 0.8 to 1.6 mA the
+* wider device runs in weak inversion, and 128 um gave 0.3 dB less NF at slow_hot.
+xm1 cas gate src gnd sg13_lv_nmos w=128u l=0.13u ng=32
 
 * end dummies, off
 xdummy1 src gnd src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 xdummy2 src gnd src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 
-* cascode, 40 fingers of 4 um: two thirds of M1 keeps the tank's drain capacitance down
-xm2 drain vddf cas gnd sg13_lv_nmos w=160u l=0.13u ng=40
+* cascode, 32 fingers of 4 um, the same width as M1
+* A narrower M2 lowered the gain and raised NF, so the cascode node's capacitance is not the limit here.
+xm2 drain vcas cas gnd sg13_lv_nmos w=128u l=0.13u ng=32
+
+* cascode end dummies, off
+xdummy3 cas gnd cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
+xdummy4 cas gnd cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
 .ends lna_amp

@@ -1,9 +1,9 @@
-* lna_bias: replica bias for M1 with the 4-bit current trim, and the M4 bias
-.subckt lna_bias iref b0 b1 b2 b3 gate vbn vddf gnd
+* lna_bias: replica bias for M1 with the 4-bit current trim, the cascode gate and the M4 bias
+.subckt lna_bias iref b0 b1 b2 b3 gate vbn vcas vddf gnd
 
 * NMOS current units
-* The layout will draw the 47 units and the two replica fingers as one common-centroid
-* array, ringed by dummy units with every terminal on gnd, which also fill its spare slots.
+* The 47 units are drawn as one common-centroid array, ringed by dummy units with
+* every terminal on gnd.
 
 * reference diode, IREF over 16 units
 xsref iref vddf nref gnd sg13_lv_nmos w=32u l=0.13u ng=16    $ always on, 2 um a unit like the trim switches
@@ -71,44 +71,54 @@ xn3u7 n3 iref gnd gnd sg13_lv_nmos w=4u l=4u ng=1    $ same unit
 xn3u8 n3 iref gnd gnd sg13_lv_nmos w=4u l=4u ng=1    $ same unit
 
 * PMOS mirrors
-* The base and trim currents get their own diodes, so the vbn feed taps the base
-* mirror alone and does not move with the code.
+* The base and trim currents get their own diodes, so the vcas and vbn feeds tap the
+* base mirror alone and do not move with the code.
 
 * base mirror
 xpbase1 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA at low overdrive for headroom, 3 um L for output resistance
 xpbase2 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 xpbase3 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 xpbase4 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbrep1 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xpbrep1 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ two units: 50 uA, the 16 base codes of the replica
 xpbrep2 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbrep3 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbrep4 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbvbn1 vbn pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbvbn2 vbn pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbvbn3 vbn pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbvbn4 vbn pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xpbcas1 vcas pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA into the cascode gate diode
+xpbvbn1 vbn pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA into the vbn diode
 
 * trim mirror
 xptrim1 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 xptrim2 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 xptrim3 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 xptrim4 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrep1 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xptrep1 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ half the trim current, 3.125 uA a code to the replica
 xptrep2 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrep3 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrep4 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 
-* M1 replica
-* The replica drain sits one resistor drop below its gate, so its Vds stays near
-* the 0.5 V on M1 while the code raises Vgs. Without the shift the M1 ratio sags by
-* about 2.5 % from code 0 to code 15.
-xrep1 drep rep gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ one of the 60 M1 fingers, so M1 runs at 30 I_B
-xrep2 drep rep gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrshift rep drep gnd rppd w=2u l=18u    $ about 2.2 kohm: the replica Vds falls with the code as the cascode node does
-xcrep rep gnd cap_cmim w=50u l=50u    $ 3.75 pF, settles rep in about 5 ns
-xriso rep gate gnd rppd w=0.5u l=45u    $ 23 kohm, 100 to 150 ns with 4.45 to 6.45 pF on the gate
+* replica stack
+* A slice of M1 under a slice of M2 at M1's and M2's own current density, with the
+* cascode gate shared, so the replica's drain sits on M1's drain at every code,
+* corner and supply. With the replica as a plain diode the two drains part by
+* 0.1 to 0.3 V and the DAC loses 6 to 10 % at this current density.
+xrep1 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M1's 32 fingers, so M1 runs at 16 times 3.125 (16 + B) uA
+xrep2 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
+xrepc1 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M2's 32 fingers
+xrepc2 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
+xrdeg srep gnd gnd rsil w=1u l=6u    $ about 16 times the Ls model's 2.3 ohm, so the ratio holds as M1's source rises with the code
+xcrep rep gnd cap_cmim w=50u l=50u    $ 3.75 pF, settles rep in a few ns
+
+* gate feed, four equal segments of rppd
+* About 90 kohm in all: its noise stays under 0.01 in F - 1, and with Cb at 2 pF the
+* gate still settles in about 1 us.
+xriso1 rep riso_a gnd rppd w=0.5u l=44u    $ 22.5 kohm
+xriso2 riso_a riso_b gnd rppd w=0.5u l=44u    $ same segment
+xriso3 riso_b riso_c gnd rppd w=0.5u l=44u    $ same segment
+xriso4 riso_c gate gnd rppd w=0.5u l=44u    $ same segment
+
+* cascode gate
+* One diode at a higher overdrive than M2 puts M1's drain about 0.2 V above ground
+* at code 15 and the slow, cold corner, and leaves the replica's cascode 0.12 V or more.
+xmcas vcas vcas gnd gnd sg13_lv_nmos w=1u l=2u ng=1    $ 0.78 V at 25 uA, typical
+xccas vcas gnd cap_cmim w=36u l=36u    $ 1.95 pF, RF ground for M2's gate
 
 * M4 bias
-xvbn1 vbn vbn gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1    $ one of the 50 M4 fingers at 50 uA, so M4 sinks 2.5 mA
-xvbn2 vbn vbn gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1    $ same finger
+xvbn1 vbn vbn gnd gnd sg13_lv_nmos w=2u l=1u ng=1    $ one of the 40 M4 fingers at 25 uA, so M4 sinks 1 mA
+xcvbn vbn gnd cap_cmim w=36u l=36u    $ 1.95 pF, shorts the mirror's noise before it reaches M4's gate
 .ends lna_bias

@@ -4,7 +4,7 @@
 .include lna_bank.spice
 
 .subckt lna_core rfin src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd gnd
-xamp rfin gate tank src vddf gnd lna_amp
-xbias iref b0 b1 b2 b3 gate vbn vddf gnd lna_bias
+xamp rfin gate tank src vcas gnd lna_amp
+xbias iref b0 b1 b2 b3 gate vbn vcas vddf gnd lna_bias
 xbank tank t0 t1 t2 vdd lna_bank
 .ends lna_core

@@ -3,8 +3,14 @@
 
 .subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd gnd
 
+* M1's gate resistance, which capacitance-only extraction leaves out
+* The feed from the Cb plates and the fingers' own poly, as layout/core.py prints them
+* (gate_feed_ohm plus gate_finger_ohm). In series with RFIN it makes the same noise
+* and loss as at the gate, because Cb is a short at 2.45 GHz.
+rgate rfin rfin_core 3.0
+
 * input stage, bias and bank
-xcore rfin src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd gnd lna_core
+xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd gnd lna_core
 
 * degeneration and load coils
 xls src gnd coil_ls

@@ -9,7 +9,10 @@
 
 .control
 ac lin 3 2.44g 2.46g
-* the port's EMF is rf_ac = 1, so the gain is |v(out)|
-meas ac gain_db find vdb(out) at=2.45g
+* Voltage gain is twice OUT over the port's EMF, which is rf_ac = 1.
+meas ac out_db find vdb(out) at=2.45g
+let gain_db = out_db + 20*log10(2)
+echo "gain_db = $&gain_db"
+
 .endc
 .end

@@ -4,12 +4,15 @@
 * mismatch sample draws the same devices in the same order as the macro's decks.
 .include circuits/coils.spice
 
-xcore rfin src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd 0 lna_core
+xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd 0 lna_core
 xls src 0 coil_ls
 xload tank vdd coil_load
 xbuffer tank out vbn vdd 0 lna_buffer
 xfilter vdd vddf 0 lna_filter
 xdecap vdd 0 lna_decap
+
+* M1's gate resistance as the top level places it
+rgate rfin rfin_core 3.0
 
 * the top level's estimated wire loads outside the core
 cw_rfin rfin 0 10f

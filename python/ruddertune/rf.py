@@ -58,8 +58,12 @@ class Plot:
 
 # raw file reader
 
-def read_raw(path: str | Path) -> list[Plot]:
-    """Every plot of an ngspice ASCII raw file, in file order."""
+def read_raw(path: str | Path, repeats: bool = False) -> list[Plot]:
+    """Every plot of an ngspice ASCII raw file, in file order.
+
+    ngspice writes some per-device noise sources twice under one name; with
+    repeats the second and later copies are kept as NAME#2, NAME#3 and so on.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -73,7 +77,7 @@ def read_raw(path: str | Path) -> list[Plot]:
         if not lines[row].strip():
             row += 1
             continue
-        plot, row = _read_plot(lines, row, path)
+        plot, row = _read_plot(lines, row, path, repeats)
         plots.append(plot)
 
     if not plots:
@@ -81,7 +85,7 @@ def read_raw(path: str | Path) -> list[Plot]:
     return plots
 
 
-def _read_plot(lines: list[str], row: int, path: Path) -> tuple[Plot, int]:
+def _read_plot(lines: list[str], row: int, path: Path, repeats: bool = False) -> tuple[Plot, int]:
     def fail(message: str, line: int | None = None) -> RawFileError:
         return RawFileError(f"{path}, line {line or row}: {message}")
 
@@ -133,9 +137,12 @@ def _read_plot(lines: list[str], row: int, path: Path) -> tuple[Plot, int]:
         row += 1
         if len(fields) < 3 or fields[0] != str(index):
             raise fail(f"plot '{name}' has a bad variable line {lines[row - 1].strip()!r}")
-        if fields[1].lower() in names:
-            raise fail(f"plot '{name}' repeats variable {fields[1]}")
-        names.append(fields[1].lower())
+        vector = fields[1].lower()
+        if vector in names:
+            if not repeats:
+                raise fail(f"plot '{name}' repeats variable {fields[1]}")
+            vector = f"{vector}#{sum(1 for known in names if known.split('#')[0] == vector) + 1}"
+        names.append(vector)
         types.append(fields[2])
 
     if row >= len(lines):

@@ -1,13 +1,16 @@
 * The core with its neighbours as the top level and the bench board place them,
 * for block benches that read the core's pins.
+* The zero-volt sources in M1's source and the buffer's supply read their currents.
 * The core comes first, then the other blocks in the top level's order, so a
 * mismatch sample draws the same devices in the same order as the macro's decks.
 .include circuits/coils.spice
 
 xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd 0 lna_core
-xls src 0 coil_ls
+vls src src_coil 0
+xls src_coil 0 coil_ls
 xload tank vdd coil_load
-xbuffer tank out vbn vdd 0 lna_buffer
+xbuffer tank out vbn buffer_vdd 0 lna_buffer
+vbuffer vdd buffer_vdd 0
 xfilter vdd vddf 0 lna_filter
 xdecap vdd 0 lna_decap
 

@@ -2,7 +2,7 @@
 //
 // The card's parameters are fitted per corner by python/ruddertune/fit.py from
 // block benches on the extracted core. Bias dependence goes as a power of the
-// DAC's current ratio k = (16 + B) / 16, and the bank as a sum of its bits.
+// DAC's current ratio k = (dac_base + B) / dac_base, and the bank as a sum of its bits.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -17,6 +17,9 @@ module ruddertune(rfin, out, iref, vdd, gnd);
     // trim codes
     (* type="instance" *) parameter integer tank_code = 4 from [0:7];
     (* type="instance" *) parameter integer bias_code = 0 from [0:15];
+
+    // the DAC's fixed base in units of one code's step
+    parameter integer dac_base = 16 from [1:inf);
 
     // input series loop at bias code 0, and its power of k; Ls from its lumped model
     parameter real r_in0 = 50 from (0:inf);
@@ -38,6 +41,9 @@ module ruddertune(rfin, out, iref, vdd, gnd);
     parameter real tau_gm0 = 0;
     parameter real tau_gm_exp = 0;
     parameter real gamma = 1 from [0:inf);
+
+    // third-order stage current per volt cubed on C_in, at the chosen codes
+    parameter real gm3 = 0;
 
     // tank beside the load coil: code 0 and each bit's share
     parameter real c_t0 = 1p from (0:inf);
@@ -68,10 +74,10 @@ module ruddertune(rfin, out, iref, vdd, gnd);
     parameter real i_dd_exp = 0;
     parameter real r_iref = 5k from (0:inf);
 
-    real k, r_in, c_in, k_r, tau_k, gm, tau_gm, c_tank, g_tank, bit0, bit1, bit2, fourkt;
+    real k, r_in, c_in, k_r, tau_k, gm, tau_gm, c_tank, g_tank, bit0, bit1, bit2, fourkt, v_cin;
 
     analog begin
-        k = (16.0 + bias_code) / 16.0;
+        k = (dac_base + bias_code) / (1.0 * dac_base);
         r_in = r_in0 * pow(k, r_in_exp);
         c_in = c_in0 * pow(k, c_in_exp);
         k_r = k_r0 * pow(k, k_r_exp);
@@ -97,7 +103,8 @@ module ruddertune(rfin, out, iref, vdd, gnd);
         V(feedback, gnd) <+ k_r * V(tank) + tau_k * ddt(V(tank));
 
         // stage current drawn from the tank, with M1's channel noise
-        I(tank, gnd) <+ gm * V(rfin, gate) + tau_gm * ddt(V(rfin, gate))
+        v_cin = V(rfin, gate);
+        I(tank, gnd) <+ gm * v_cin + gm3 * v_cin * v_cin * v_cin + tau_gm * ddt(v_cin)
                         + white_noise(fourkt * gamma * abs(gm), "channel");
 
         // tank: load coil with its series loss, the rest in parallel

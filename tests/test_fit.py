@@ -77,14 +77,26 @@ def test_two_states_without_input_current_fail():
         fit.two_states(plot, plot)
 
 
-@pytest.mark.parametrize("zero, top", [(10.0, 10.0 * (31 / 16) ** 0.5), (10.0 * (31 / 16) ** 0.5, 10.0)])
+TOP_RATIO = (fit.DAC_BASE + 15) / fit.DAC_BASE
+
+
+@pytest.mark.parametrize("zero, top", [(10.0, 10.0 * TOP_RATIO ** 0.5), (10.0 * TOP_RATIO ** 0.5, 10.0)])
 def test_power_law_in_both_directions(zero, top):
     power = fit.exponent(zero, top)
     assert fit.exponent(-zero, -top) == pytest.approx(power, rel=1e-9)
     assert abs(power) == pytest.approx(0.5, rel=1e-9)
     assert math.copysign(1, power) == (1 if top > zero else -1)
     assert fit.power_law(zero, power, 15) == pytest.approx(top, rel=1e-9)
-    assert fit.power_law(zero, power, 8) == pytest.approx(zero * (24 / 16) ** power, rel=1e-9)
+    middle = (fit.DAC_BASE + 8) / fit.DAC_BASE
+    assert fit.power_law(zero, power, 8) == pytest.approx(zero * middle ** power, rel=1e-9)
+
+
+def test_dac_ratio_of_a_sixteen_step_base():
+    # the base as drawn today; a different DAC_BASE moves the ends of the range
+    if fit.DAC_BASE != 16:
+        pytest.skip("DAC_BASE is not 16")
+    assert fit.dac_ratio(0) == 1.0
+    assert fit.dac_ratio(15) == pytest.approx(31 / 16)
 
 
 def test_power_law_needs_two_values_of_one_sign():
@@ -150,6 +162,116 @@ def test_card_lacking_a_parameter_fails():
         card.text("test")
 
 
+# third-order term
+
+def _write_tran(path: Path, time: np.ndarray, **vectors: np.ndarray) -> None:
+    """An ngspice ASCII raw file of one transient plot."""
+    names = ["time", *vectors]
+    columns = [time, *vectors.values()]
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {time.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(time.size):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+LEVELS_DBM = (-40.0, -28.0)
+
+
+def _emf(dbm: float) -> float:
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def _cubic_runs(folder: Path, ratio: float, transfer: float, levels_dbm=LEVELS_DBM) -> None:
+    """Compression runs of a memoryless cubic i = gm v + gm3 v^3 into 300 ohm, v = transfer * EMF."""
+    gm = 0.03
+    time = np.arange(0, 25e-9 + 1e-15, 2e-12)
+    for name, dbm in zip(fit.COMPRESSION_RUNS, levels_dbm):
+        source = _emf(dbm) * np.sin(2 * np.pi * rf.CARRIER * time)
+        voltage = transfer * source
+        output = 0.6 + 300 * (gm * voltage + ratio * gm * voltage**3)
+        _write_tran(folder / name, time, **{"v(out)": output, "vs": source})
+
+
+@pytest.mark.parametrize("ratio", [-25.0, 12.0])
+def test_cubic_gives_back_its_known_gm3(tmp_path, ratio):
+    _cubic_runs(tmp_path, ratio, 1.6)
+    levels = fit.compression_levels(tmp_path)
+    assert [emf for emf, _ in levels] == pytest.approx([_emf(dbm) for dbm in LEVELS_DBM], rel=1e-6)
+    assert fit.cubic_ratio(levels, 1.6) == pytest.approx(ratio, rel=1e-3)
+    # twice the transfer onto C_in is a quarter of the ratio, so |H| enters squared
+    assert fit.cubic_ratio(levels, 3.2) == pytest.approx(ratio / 4, rel=1e-3)
+
+
+def test_cubic_ratio_is_the_same_in_both_orders(tmp_path):
+    _cubic_runs(tmp_path, -25.0, 1.6)
+    levels = fit.compression_levels(tmp_path)
+    assert fit.cubic_ratio(levels[::-1], 1.6) == pytest.approx(fit.cubic_ratio(levels, 1.6), rel=1e-9)
+
+
+def test_cubic_ratio_needs_two_levels_10_db_apart():
+    levels = [(_emf(-40.0), 10.0), (_emf(-31.0), 9.9)]
+    with pytest.raises(fit.FitError, match="apart"):
+        fit.cubic_ratio(levels, 1.6)
+    with pytest.raises(fit.FitError, match="two levels"):
+        fit.cubic_ratio(levels[:1], 1.6)
+    with pytest.raises(fit.FitError):
+        fit.cubic_ratio([(_emf(-40.0), 10.0), (_emf(-28.0), math.nan)], 1.6)
+
+
+def test_iip3_and_p1db_of_a_known_cubic():
+    # gm3 / gm = -25 per V^2 and 1.6 V on C_in per volt of EMF, worked by hand:
+    # IIP3 at a^2 = 4 / 75, EMF 0.1443 V, 52.1 uW; P1dB at a^2 = 0.10875 / 18.75, EMF 0.04760 V, 5.66 uW
+    assert fit.iip3_dbm(-25.0, 1.6) == pytest.approx(-12.83, abs=0.01)
+    assert fit.p1db_dbm(-25.0, 1.6) == pytest.approx(-22.47, abs=0.01)
+    assert fit.iip3_dbm(-25.0, 1.6) - fit.p1db_dbm(-25.0, 1.6) == pytest.approx(9.64, abs=0.01)
+    # an expanding cubic has the same intercept and no compression point; no cubic has neither
+    assert fit.iip3_dbm(25.0, 1.6) == pytest.approx(fit.iip3_dbm(-25.0, 1.6))
+    assert fit.p1db_dbm(25.0, 1.6) is None
+    assert fit.iip3_dbm(0.0, 1.6) is None
+
+
+def test_available_power_of_the_port():
+    # 20 mV of EMF behind 50 ohm: 1 uW available
+    assert fit.available_dbm(0.02) == pytest.approx(-30.0, abs=1e-9)
+
+
+def test_missing_compression_output_fails(tmp_path):
+    with pytest.raises(ValueError):
+        fit.compression_levels(tmp_path)
+    _cubic_runs(tmp_path, -25.0, 1.6)
+    (tmp_path / fit.COMPRESSION_RUNS[1]).unlink()
+    with pytest.raises(ValueError):
+        fit.compression_levels(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["truncated.raw.txt", "not_a_number.raw.txt", "two_plots.raw.txt"])
+def test_garbled_compression_output_fails(tmp_path, cases, case):
+    _cubic_runs(tmp_path, -25.0, 1.6)
+    shutil.copy(cases / case, tmp_path / fit.COMPRESSION_RUNS[0])
+    with pytest.raises(ValueError):
+        fit.compression_levels(tmp_path)
+
+
+def test_compression_output_without_its_vectors_or_tone_fails(tmp_path):
+    time = np.arange(0, 25e-9 + 1e-15, 2e-12)
+    tone = 0.01 * np.sin(2 * np.pi * rf.CARRIER * time)
+    _write_tran(tmp_path / fit.COMPRESSION_RUNS[0], time, **{"v(out)": tone})
+    _write_tran(tmp_path / fit.COMPRESSION_RUNS[1], time, **{"v(out)": tone, "vs": tone})
+    with pytest.raises(rf.MeasurementError, match="vs"):
+        fit.compression_levels(tmp_path)
+    _write_tran(tmp_path / fit.COMPRESSION_RUNS[0], time, **{"v(out)": 0 * tone + 0.6, "vs": tone})
+    with pytest.raises(fit.FitError, match="no tone"):
+        fit.compression_levels(tmp_path)
+    _write_tran(tmp_path / fit.COMPRESSION_RUNS[0], time[time < 20e-9], **{"v(out)": tone[time < 20e-9],
+                                                                            "vs": tone[time < 20e-9]})
+    with pytest.raises(rf.MeasurementError, match="cover"):
+        fit.compression_levels(tmp_path)
+
+
 # the model's comparison
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -180,19 +302,25 @@ def test_board_constants_match_the_benches():
         assert re.search(r"^rlg lg_mid \S+ \{15\.394e9\*7\.5n/30\}$", text, re.MULTILINE), path
         assert re.search(r"^cpad \S+ 0 50f$", text, re.MULTILINE), path
     assert fit.BOARD["r_lg"] == pytest.approx(15.394e9 * 7.5e-9 / 30)
+    board = (ROOT / "benches" / "board.spice").read_text()
+    assert re.search(rf"^vrf rfs 0 .* portnum 1 z0 {fit.SOURCE_OHMS:g}$", board, re.MULTILINE)
 
 
 # codes on the compiled model
 
-def _model_deck(tmp_path: Path, codes: str) -> tuple[trim.Simulator, Path]:
+def _model_card(**changes: float) -> fit.Card:
+    return fit.Card({name: 0.0 for name in fit.CARD_ORDER}
+                    | {"r_in0": 50.0, "r_ls": 1.8, "c_in0": 0.4e-12, "l_in": 1.2e-9, "gm0": 0.04, "l_load": 3e-9,
+                       "r_load": 4.6, "c_t0": 1e-12, "a_buf": 0.7, "r_iref": 4e3, "dac_base": fit.DAC_BASE}
+                    | changes)
+
+
+def _model_deck(tmp_path: Path, codes: str, card: fit.Card | None = None) -> tuple[trim.Simulator, Path]:
     if not corner.MODEL_OSDI.is_file():
         pytest.fail(f"{corner.MODEL_OSDI} is missing; make model builds it")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    card = fit.Card({name: 0.0 for name in fit.CARD_ORDER}
-                    | {"r_in0": 50.0, "r_ls": 1.8, "c_in0": 0.4e-12, "l_in": 1.2e-9, "gm0": 0.04, "l_load": 3e-9,
-                       "r_load": 4.6, "c_t0": 1e-12, "a_buf": 0.7, "r_iref": 4e3})
-    (tmp_path / "card.spice").write_text(card.text("test"))
+    (tmp_path / "card.spice").write_text((card or _model_card()).text("test"))
     (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {corner.MODEL_OSDI}\n"
                                          f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
@@ -218,3 +346,24 @@ def test_model_refuses_a_code_out_of_range_or_missing(tmp_path, monkeypatch, cod
     sim, body = _model_deck(tmp_path, codes)
     with pytest.raises(trim.TrimError, match="ngspice failed"):
         sim.run("out_of_range", body)
+
+
+@pytest.mark.parametrize("ratio", [-25.0, 10.0])
+def test_model_cubic_is_read_back_by_the_compression_bench(tmp_path, monkeypatch, ratio):
+    # The card's loop has no feedback from the tank, so its stage is a memoryless cubic on C_in.
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    gm_exp = 0.4
+    gm = 0.04 * fit.dac_ratio(5) ** gm_exp
+    card = _model_card(gm_exp=gm_exp, gm3=ratio * gm)
+    sim, _ = _model_deck(tmp_path, "", card)
+    folder = sim.deck("compression", 4, 5, tmp_path / "card.spice")
+    levels = fit.compression_levels(folder)
+    transfer = trim.input_transfer(sim, tmp_path / "card.spice", 4, 5)
+    assert 1.0 < transfer < 3.0
+    assert fit.cubic_ratio(levels, transfer) == pytest.approx(ratio, rel=0.02)
+
+
+def test_card_carries_the_dac_base_and_gm3_only_when_fitted():
+    assert "+ dac_base=16\n" in _model_card(dac_base=16).text("test")
+    assert "gm3" not in _model_card().text("test")
+    assert "+ gm3=-0.5\n" in _model_card(gm3=-0.5).text("test")

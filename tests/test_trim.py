@@ -44,47 +44,100 @@ def test_lowest_bias_none_reaches_the_floor():
 
 # whole procedure
 
-def scanners(peaks_by_bias, gains):
-    calls = []
+TRIM_LABEL = "the trim card (1.2 V, 27 C)"
+HOT_LABEL = "the hot card (1.08 V, 85 C)"
 
-    def scan_tank(bias_code):
-        calls.append(("tank", bias_code))
+
+def card(label, peaks_by_bias, gains, calls):
+    """An evaluator that answers from tables and records which scan ran on it."""
+    def peaks(bias_code):
+        calls.append((label, "tank", bias_code))
         return peaks_by_bias[bias_code]
 
-    def scan_bias(tank_code):
-        calls.append(("bias", tank_code))
+    def gains_at(tank_code):
+        calls.append((label, "bias", tank_code))
         return gains
 
-    return scan_tank, scan_bias, calls
+    return trim.Evaluator(label, peaks, gains_at)
 
 
 def test_choose_rescans_at_the_chosen_bias():
-    peaks = {0: {3: 2.44e9, 4: 2.49e9}, 2: {3: 2.425e9, 4: 2.468e9}}
-    scan_tank, scan_bias, calls = scanners(peaks, {0: 15.0, 1: 15.8, 2: 16.2})
-    result = trim.choose(scan_tank, scan_bias)
+    calls = []
+    peaks = {15: {3: 2.44e9, 4: 2.49e9}, 2: {3: 2.425e9, 4: 2.468e9}}
+    trim_card = card(TRIM_LABEL, peaks, {}, calls)
+    hot_card = card(HOT_LABEL, {}, {0: 15.0, 1: 15.8, 2: 16.2}, calls)
+    result = trim.choose(trim_card, hot_card)
     assert (result.tank_code, result.bias_code) == (4, 2)
-    assert calls == [("tank", 0), ("bias", 3), ("tank", 2)]
+    assert calls == [(TRIM_LABEL, "tank", 15), (HOT_LABEL, "bias", 3), (TRIM_LABEL, "tank", 2)]
+    assert result.choices == [f"tank code 3 chosen on {TRIM_LABEL} at bias code 15",
+                              f"bias code 2 chosen on {HOT_LABEL} at tank code 3",
+                              f"tank code 4 chosen again on {TRIM_LABEL} at bias code 2"]
     assert result.notes == []
 
 
+def test_the_hot_card_forces_a_higher_bias_code():
+    # the trim card would pass at code 3, the hot card only at code 9
+    trim_gains = {code: 15.1 + 0.3 * code for code in range(16)}
+    hot_gains = {code: 13.4 + 0.3 * code for code in range(16)}
+    assert trim.lowest_bias(trim_gains) == 3
+    calls = []
+    peaks = {15: {3: 2.452e9, 4: 2.49e9}, 9: {3: 2.447e9, 4: 2.486e9}}
+    result = trim.choose(card(TRIM_LABEL, peaks, trim_gains, calls), card(HOT_LABEL, {}, hot_gains, calls))
+    assert result.bias_code == 9
+    assert result.gains_db == hot_gains
+    assert (HOT_LABEL, "bias", 3) in calls and (TRIM_LABEL, "bias", 3) not in calls
+    assert f"bias code 9 chosen on {HOT_LABEL} at tank code 3" in result.choices
+
+
 def test_choose_without_a_passing_bias_code_keeps_the_top_code():
-    peaks = {0: {3: 2.45e9}, 15: {3: 2.455e9}}
-    scan_tank, scan_bias, _ = scanners(peaks, {code: 12.0 for code in range(16)})
-    result = trim.choose(scan_tank, scan_bias)
-    assert result.bias_code == 15
-    assert any("no bias code" in note for note in result.notes)
+    calls = []
+    peaks = {15: {3: 2.45e9, 4: 2.49e9}}
+    result = trim.choose(card(TRIM_LABEL, peaks, {}, calls),
+                         card(HOT_LABEL, {}, {code: 12.0 + 0.2 * code for code in range(16)}, calls))
+    assert (result.tank_code, result.bias_code) == (3, 15)
+    assert any("no bias code reaches 16 dB" in note and HOT_LABEL in note for note in result.notes)
+    # the nominal code's scan stands, so the tank is not scanned twice
+    assert [call for call in calls if call[1] == "tank"] == [(TRIM_LABEL, "tank", 15)]
 
 
 @pytest.mark.parametrize("edge", [0, 7])
 def test_choose_reports_an_edge_code(edge):
-    peaks = {0: {edge: 2.45e9, 3: 2.6e9}}
-    scan_tank, scan_bias, _ = scanners(peaks, {0: 20.0})
-    result = trim.choose(scan_tank, scan_bias)
+    calls = []
+    peaks = {15: {edge: 2.45e9, 3: 2.6e9}, 0: {edge: 2.45e9, 3: 2.6e9}}
+    result = trim.choose(card(TRIM_LABEL, peaks, {}, calls), card(HOT_LABEL, {}, {0: 20.0}, calls))
     assert result.tank_code == edge
     assert any("edge" in note for note in result.notes)
 
 
-# decks and header
+# cards at their conditions
+
+def fake_fit(fitted):
+    def fit(run, header, benches):
+        fitted.append(trim.conditions(header.read_text()))
+        return trim.fit.Card({name: 1.0 for name in trim.fit.CARD_ORDER})
+    return fit
+
+
+@pytest.mark.parametrize("vdd, temp, fits, shared", [
+    (1.08, 85.0, [(1.08, 85.0), (1.2, 27.0)], "hot"),
+    (1.2, 27.0, [(1.2, 27.0), (1.08, 85.0)], "trim"),
+    (1.32, -20.0, [(1.32, -20.0), (1.2, 27.0), (1.08, 85.0)], None),
+])
+def test_a_card_at_the_corner_own_conditions_is_fitted_once(tmp_path, monkeypatch, capsys, vdd, temp, fits,
+                                                             shared):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* corner\n.lib x mos_ss\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+    fitted = []
+    monkeypatch.setattr(trim.fit, "fit", fake_fit(fitted))
+    sim = trim.Simulator(header, tmp_path / "cells.spice", tmp_path / "runs")
+    cards = trim.fit_cards(sim, header, tmp_path)
+    assert fitted == fits
+    for name in ("trim", "hot"):
+        assert (cards[name].path == cards["corner"].path) == (name == shared)
+        assert ("the corner's own" in cards[name].label) == (name == shared)
+    assert cards["hot"].label.startswith("the hot card (1.08 V, 85 C")
+    assert ".lib x mos_ss" in cards["hot"].header.read_text()
+
 
 def test_deck_body_sets_the_codes():
     body = trim.deck_body("ac", 6, 11)
@@ -99,16 +152,22 @@ def test_deck_body_without_a_code_line_fails(tmp_path, monkeypatch):
         trim.deck_body("ac", 1, 1)
 
 
-def test_trim_header_moves_supply_and_temperature():
+def test_moved_header_keeps_the_process():
     header = "* slow_hot\n.lib x mos_ss\n.temp 85\n.param vdd=1.08\n"
-    moved = trim.trim_header(header)
+    moved = trim.moved_header(header, 1.2, 27.0)
     assert ".temp 27\n" in moved and ".param vdd=1.2\n" in moved
     assert ".lib x mos_ss" in moved
+    assert trim.conditions(moved) == (1.2, 27.0)
+    assert trim.conditions(header) == (1.08, 85.0)
 
 
-def test_trim_header_without_temperature_fails():
+@pytest.mark.parametrize("header", [".lib x mos_tt\n.param vdd=1.2\n", ".temp 27\n.lib x mos_tt\n",
+                                    ".temp 27\n.temp 85\n.param vdd=1.2\n", ".temp hot\n.param vdd=1.2\n"])
+def test_header_without_one_supply_and_temperature_fails(header):
     with pytest.raises(trim.TrimError):
-        trim.trim_header(".lib x mos_tt\n.param vdd=1.2\n")
+        trim.conditions(header)
+    with pytest.raises(trim.TrimError):
+        trim.moved_header(header, 1.08, 85.0)
 
 
 def test_printed_figure(tmp_path):

@@ -18,7 +18,8 @@ so the two states give, exactly at w0,
 input bench (bias codes 0, 8 and 15, tank code 4)
     R_in = Re Z_loop, and 1 / C_in = w0^2 l_in - Im Z_loop, with l_in Ls's lumped model
     gm + j w0 tau_gm = j w0 C_in beta, and k_r + j w0 tau_k = k
-    X(B) = X(0) ((16 + B) / 16)^p with p = ln(X(15) / X(0)) / ln(31 / 16), for every bias-dependent part
+    X(B) = X(0) ((N + B) / N)^p with p = ln(X(15) / X(0)) / ln((N + 15) / N), for every bias-dependent part,
+        with N = DAC_BASE the DAC's fixed base in steps
     c_bias + g_bias / (j w0) = (1 / Z_open(15) - 1 / Z_open(0)) / (j w0), the tank's move over the DAC
     r_vddf = Re Z_f and g_vddf = |v(tank) / (v(vddf) Z_B)|, with 1 A into VDDF and Z_B = v_B(tank)
     gamma = (S / (4kT |Z_B|^2) - Re(1 / Z_open) - |v_A(tank) / (i_A Z_B)|^2 R_loop - g_vddf^2 r_vddf) / gm,
@@ -31,6 +32,16 @@ tank bench (tank codes 0 to 7, bias code 0)
 
 buffer bench (nominal codes, 1 A into the tank)
     a_buf = |v(out) / v(tank)|
+
+compression bench (the chosen codes, one 2.45 GHz tone of EMF amplitude A at two levels, transistors)
+    A memoryless cubic i = gm v + gm3 v^3 gives the fundamental a gain G(A) = G0 (1 + 3/4 r a^2), with
+    r = gm3 / gm and a = |H| A the amplitude on C_in, where H is the card's own transfer from the EMF to
+    the voltage on C_in at 2.45 GHz. The gains G1 and G2 at A1 and A2, with rho = G2 / G1, give
+        r = (rho - 1) / (3/4 |H|^2 (A2^2 - rho A1^2))
+        gm3 = r gm(B), with gm(B) the card's gm at the chosen bias code
+    and from them, in the source's available power A^2 / (8 * 50 ohm),
+        IIP3 at a^2 = 4/3 |1 / r|, the two-tone intercept of the cubic
+        P1dB at a^2 = (1 - 10^(-1/20)) / (3/4 |r|) for r < 0, where the fundamental's gain is 1 dB down
 """
 
 from __future__ import annotations
@@ -46,6 +57,7 @@ import numpy as np
 from . import figures, rf
 
 W0 = 2 * math.pi * rf.CARRIER
+DAC_BASE = 16
 INPUT_CODES = (0, 8, 15)
 TANK_CODES = tuple(range(8))
 IREF = 100e-6
@@ -62,8 +74,15 @@ BIAS_PARTS = ("r_in", "c_in", "k_r", "tau_k", "gm", "tau_gm", "i_dd")
 CARD_ORDER = (
     *(f"{part}{suffix}" for part in BIAS_PARTS[:-1] for suffix in ("0", "_exp")), "l_in", "r_ls", "gamma",
     "c_t0", "c_t1", "c_t2", "c_t4", "g_t0", "g_t1", "g_t2", "g_t4", "c_bias", "g_bias",
-    "l_load", "r_load", "cw_load", "r_vddf", "g_vddf", "a_buf", "i_dd0", "i_dd_exp", "r_iref",
+    "l_load", "r_load", "cw_load", "r_vddf", "g_vddf", "a_buf", "i_dd0", "i_dd_exp", "r_iref", "dac_base",
 )
+
+# only the corner's own card carries the third-order term; the model's default is 0
+OPTIONAL = ("gm3",)
+
+# OSDI names an internal node after its instance: the board's xdut, then the card's own
+MODEL_INSTANCE = "nmodel"
+MODEL_GATE = f"n.xdut.{MODEL_INSTANCE}#gate"
 
 
 class FitError(ValueError):
@@ -79,13 +98,14 @@ class Card:
         missing = [name for name in CARD_ORDER if name not in self.parameters]
         if missing:
             raise FitError(f"card lacks {', '.join(missing)}")
-        values = "\n".join(f"+ {name}={self.parameters[name]:.8g}" for name in CARD_ORDER)
+        names = CARD_ORDER + tuple(name for name in OPTIONAL if name in self.parameters)
+        values = "\n".join(f"+ {name}={self.parameters[name]:.8g}" for name in names)
         return (
             f"* ruddertune model card, {title}\n"
             "* written by python/ruddertune/fit.py from the block benches beside it\n"
             f".model ruddertune_card ruddertune\n{values}\n\n"
             ".subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd gnd\n"
-            "nmodel rfin out iref vdd gnd ruddertune_card tank_code={tank_code} bias_code={bias_code}\n"
+            f"{MODEL_INSTANCE} rfin out iref vdd gnd ruddertune_card tank_code={{tank_code}} bias_code={{bias_code}}\n"
             ".ends ruddertune\n")
 
 
@@ -153,15 +173,19 @@ def two_states(drive: rf.Plot, probe: rf.Plot) -> TwoStates:
     return states
 
 
+def dac_ratio(code: int) -> float:
+    return (DAC_BASE + code) / DAC_BASE
+
+
 def exponent(at_zero: float, at_top: float, top: int = 15) -> float:
-    """p in X(B) = X(0) ((16 + B) / 16)^p through codes 0 and top."""
+    """p in X(B) = X(0) ((N + B) / N)^p through codes 0 and top."""
     if at_zero == 0 or at_top == 0 or (at_zero > 0) != (at_top > 0):
         raise FitError(f"a power of the DAC ratio needs two values of one sign, not {at_zero:.4g} and {at_top:.4g}")
-    return math.log(at_top / at_zero) / math.log((16 + top) / 16)
+    return math.log(at_top / at_zero) / math.log(dac_ratio(top))
 
 
 def power_law(at_zero: float, power: float, code: int) -> float:
-    return at_zero * ((16 + code) / 16) ** power
+    return at_zero * dac_ratio(code) ** power
 
 
 def input_loop_noise(z_in: complex) -> float:
@@ -264,6 +288,64 @@ def buffer(folder: Path) -> tuple[dict[str, float], dict[str, float]]:
     return {"a_buf": abs(at_carrier(plot, "v(out)") / tank_voltage)}, {}
 
 
+# third order
+
+COMPRESSION_RUNS = ("compression_low.raw", "compression_high.raw")
+LEVEL_SPREAD_DB = 10.0
+SOURCE_OHMS = 50.0
+
+
+def _tone(plot: rf.Plot, name: str) -> float:
+    values = np.real(plot[name])
+    amplitude = rf.tone_amplitude(np.real(plot["time"]), values, rf.CARRIER, rf.TONE_WINDOW, plot.origin)
+    if amplitude <= 1e-9 * np.max(np.abs(values)):
+        raise FitError(f"{plot.origin}: {name} holds no tone at 2.45 GHz")
+    return amplitude
+
+
+def compression_levels(folder: Path) -> list[tuple[float, float]]:
+    """(EMF amplitude, voltage gain as a ratio) at each level of the compression bench's run folder."""
+    levels = []
+    for name in COMPRESSION_RUNS:
+        plot = _plot(folder, name, rf.TRAN_PLOT)
+        emf = _tone(plot, "vs")
+        levels.append((emf, 2 * _tone(plot, "v(out)") / emf))
+    return levels
+
+
+def cubic_ratio(levels: list[tuple[float, float]], transfer: float) -> float:
+    """gm3 / gm in 1/V^2 from the gains at two EMF amplitudes and |H|, the EMF's transfer onto C_in."""
+    if len(levels) != 2:
+        raise FitError(f"the third-order term needs two levels, not {len(levels)}")
+    (first, gain_first), (second, gain_second) = levels
+    if not all(math.isfinite(value) and value > 0 for value in (first, gain_first, second, gain_second, transfer)):
+        raise FitError("the levels, their gains and the input transfer must be positive numbers")
+    spread = abs(20 * math.log10(second / first))
+    if spread < LEVEL_SPREAD_DB:
+        raise FitError(f"the two levels lie {spread:.3g} dB apart, under {LEVEL_SPREAD_DB:g} dB")
+    rho = gain_second / gain_first
+    return (rho - 1) / (0.75 * transfer**2 * (second**2 - rho * first**2))
+
+
+def available_dbm(emf: float) -> float:
+    """The source's available power in dBm for an EMF amplitude in volts."""
+    return 10 * math.log10(emf**2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def iip3_dbm(ratio: float, transfer: float) -> float | None:
+    """Two-tone input intercept of the cubic, or None when there is no third-order term."""
+    if ratio == 0:
+        return None
+    return available_dbm(math.sqrt(4 / (3 * abs(ratio))) / transfer)
+
+
+def p1db_dbm(ratio: float, transfer: float) -> float | None:
+    """Input 1 dB compression point, or None when the cubic expands the gain instead."""
+    if ratio >= 0:
+        return None
+    return available_dbm(math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * abs(ratio))) / transfer)
+
+
 def temperature(header: str) -> float:
     found = re.findall(r"^\.temp\s+(\S+)$", header, re.MULTILINE)
     if len(found) != 1:
@@ -279,7 +361,7 @@ def fit(run: Callable[[str, str, Path], Path], header: Path, benches: Path) -> C
     def body(name: str) -> str:
         return (benches / f"{name}.sp").read_text().split("\n", 1)[1]
 
-    parameters: dict[str, float] = {}
+    parameters: dict[str, float] = {"dac_base": DAC_BASE}
     checks: dict[str, float] = {}
     for found in (input_stage(run("fit_input", body("fit_input"), header), temperature(header.read_text())),
                   tank(run("fit_tank", body("fit_tank"), header)),

@@ -1,18 +1,21 @@
 """Production trim of ruddertune on its model, and the rows on the transistors at the model's codes.
 
 The tank code is the one whose peak-gain frequency lies nearest 2.45 GHz at the
-nominal bias code. The bias code is then the lowest whose gain at 2.45 GHz has
-1 dB over the specification's 15 dB, and the tank is scanned once more at that
-bias code, because the bias current pulls the peak by several MHz. Codes are
-chosen once per die at 1.2 V and 27 C, on a model card fitted at those
-conditions, and held for every measurement at the corner's own supply and
-temperature. The transistors are measured at exactly those codes and never
-choose again; a second card, fitted at the corner's own conditions, gives the
-model's figures that the rows compare with them.
+nominal bias code, on a model card fitted at 1.2 V and 27 C (the trim card).
+The bias code is then the lowest whose gain at 2.45 GHz has 1 dB over the
+specification's 15 dB on a card fitted at 1.08 V and 85 C (the hot card), where
+the die's gain is lowest. The tank is scanned once more on the trim card at that
+bias code, because the bias current pulls the peak by several MHz. Every card
+is fitted on the corner's process, and the codes are held for every measurement
+at the corner's own supply and temperature. The transistors are measured at
+exactly those codes and never choose again; a card fitted at the corner's own
+conditions gives the model's figures that the rows compare with them, and its
+third-order term gives the model's IIP3 and P1dB.
 """
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -20,6 +23,7 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from . import corner, figures, fit, rf
 
@@ -28,9 +32,11 @@ GAIN_FLOOR_DB = 15.0 + 1.0
 TANK_CODES = tuple(range(8))
 BIAS_CODES = tuple(range(16))
 NOMINAL_TANK = 4
-NOMINAL_BIAS = 0
+NOMINAL_BIAS = 15
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
+HOT_VDD = 1.08
+HOT_TEMP = 85.0
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -47,7 +53,16 @@ class Trim:
     bias_code: int
     peaks_hz: dict[int, float]
     gains_db: dict[int, float]
+    choices: list[str] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)
+
+
+@dataclass
+class Evaluator:
+    """One model card's scans: peak Hz at each tank code, and gain dB at 2.45 GHz at each bias code."""
+    label: str
+    peaks: Callable[[int], dict[int, float]]
+    gains: Callable[[int], dict[int, float]]
 
 
 # code choices
@@ -71,26 +86,28 @@ def edge_note(tank_code: int) -> list[str]:
     return []
 
 
-def choose(scan_tank, scan_bias) -> Trim:
-    """The whole procedure, on any evaluator.
-
-    scan_tank(bias_code) returns {tank_code: peak Hz} and scan_bias(tank_code)
-    returns {bias_code: gain dB at 2.45 GHz}.
-    """
-    first = scan_tank(NOMINAL_BIAS)
+def choose(trim_card: Evaluator, hot_card: Evaluator) -> Trim:
+    """The whole procedure: the tank on the trim card, the bias on the hot card."""
+    first = trim_card.peaks(NOMINAL_BIAS)
     tank = nearest_peak(first)
+    choices = [f"tank code {tank} chosen on {trim_card.label} at bias code {NOMINAL_BIAS}"]
 
-    gains = scan_bias(tank)
+    gains = hot_card.gains(tank)
     bias = lowest_bias(gains)
     notes = []
     if bias is None:
         bias = BIAS_CODES[-1]
-        notes.append(f"note: no bias code reaches {GAIN_FLOOR_DB:g} dB, keeping code {bias}")
+        notes.append(f"note: no bias code reaches {GAIN_FLOOR_DB:g} dB on {hot_card.label}, keeping code {bias}")
+    else:
+        choices.append(f"bias code {bias} chosen on {hot_card.label} at tank code {tank}")
 
     # the first scan already ran at the nominal bias code
-    peaks = scan_tank(bias) if bias != NOMINAL_BIAS else first
-    tank = nearest_peak(peaks)
-    return Trim(tank, bias, peaks, gains, notes + edge_note(tank))
+    peaks = first
+    if bias != NOMINAL_BIAS:
+        peaks = trim_card.peaks(bias)
+        tank = nearest_peak(peaks)
+        choices.append(f"tank code {tank} chosen again on {trim_card.label} at bias code {bias}")
+    return Trim(tank, bias, peaks, gains, choices, notes + edge_note(tank))
 
 
 # decks
@@ -105,13 +122,31 @@ def deck_body(name: str, tank_code: int, bias_code: int) -> str:
     return text.split("\n", 1)[1]
 
 
-def trim_header(header: str) -> str:
-    """The corner's header moved to the trim's supply and temperature."""
-    header, temps = re.subn(r"^\.temp\s+\S+$", f".temp {TRIM_TEMP:g}", header, flags=re.MULTILINE)
-    header, supplies = re.subn(r"^\.param vdd=\S+$", f".param vdd={TRIM_VDD:g}", header, flags=re.MULTILINE)
-    if temps != 1 or supplies != 1:
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)$", re.MULTILINE)
+VDD_LINE = re.compile(r"^\.param vdd=(\S+)$", re.MULTILINE)
+
+
+def conditions(header: str) -> tuple[float, float]:
+    """Supply and temperature of a header."""
+    supplies, temps = VDD_LINE.findall(header), TEMP_LINE.findall(header)
+    if len(supplies) != 1 or len(temps) != 1:
         raise TrimError("the corner header has no single .temp and .param vdd line")
-    return header
+    try:
+        return float(supplies[0]), float(temps[0])
+    except ValueError:
+        raise TrimError(f"the corner header's supply {supplies[0]!r} or temperature {temps[0]!r} is not a number") \
+            from None
+
+
+def moved_header(header: str, vdd: float, temp: float) -> str:
+    """The corner's header, on its process, moved to another supply and temperature."""
+    conditions(header)
+    header = TEMP_LINE.sub(f".temp {temp:g}", header)
+    return VDD_LINE.sub(f".param vdd={vdd:g}", header)
+
+
+def same_conditions(first: tuple[float, float], second: tuple[float, float]) -> bool:
+    return all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-9) for a, b in zip(first, second))
 
 
 class Simulator:
@@ -272,6 +307,110 @@ def side_by_side(results: dict[str, float]) -> str:
     return "\n".join(lines)
 
 
+# cards
+
+CARD_CONDITIONS = (("trim", TRIM_VDD, TRIM_TEMP), ("hot", HOT_VDD, HOT_TEMP))
+
+
+@dataclass
+class FittedCard:
+    name: str
+    label: str
+    header: Path
+    path: Path
+    card: fit.Card
+
+
+def fit_cards(sim: Simulator, header: Path, folder: Path) -> dict[str, FittedCard]:
+    """The corner's own card, and the trim and hot cards on its process.
+
+    A card whose conditions are the corner's own is the corner's card, fitted once.
+    """
+    text = header.read_text()
+    own = conditions(text)
+    places = {"corner": (header, f"the corner card ({own[0]:g} V, {own[1]:g} C)")}
+    for name, vdd, temp in CARD_CONDITIONS:
+        if same_conditions(own, (vdd, temp)):
+            places[name] = (header, f"the {name} card ({vdd:g} V, {temp:g} C, the corner's own)")
+        else:
+            moved = folder / f"{name}_header.spice"
+            moved.write_text(moved_header(text, vdd, temp))
+            places[name] = (moved, f"the {name} card ({vdd:g} V, {temp:g} C)")
+
+    cards: dict[str, FittedCard] = {}
+    fitted: dict[Path, FittedCard] = {}
+    for name, (conditions_at, label) in places.items():
+        if conditions_at in fitted:
+            cards[name] = FittedCard(name, label, conditions_at, fitted[conditions_at].path, fitted[conditions_at].card)
+            continue
+        card = fit.fit(sim.run, conditions_at, BENCHES)
+        path = folder / f"card_{name}.spice"
+        path.write_text(card.text(f"{name} conditions"))
+        for check, value in card.checks.items():
+            print(f"fit check, {name} card: {check} {value:.3g}")
+        cards[name] = fitted[conditions_at] = FittedCard(name, label, conditions_at, path, card)
+    return cards
+
+
+def evaluator(sim: Simulator, card: FittedCard) -> Evaluator:
+    def peaks(bias_code: int) -> dict[int, float]:
+        plots = sim.scan(f"tank_scan_{card.name}", card.header, TANK_CODES, "tank_code", NOMINAL_TANK, bias_code,
+                         card.path)
+        return {code: rf.peak_frequency(plot, source="vsrc") for code, plot in plots.items()}
+
+    def gains(tank_code: int) -> dict[int, float]:
+        plots = sim.scan(f"bias_scan_{card.name}", card.header, BIAS_CODES, "bias_code", tank_code, NOMINAL_BIAS,
+                         card.path)
+        return {code: rf.voltage_gain_db(plot, source="vsrc") for code, plot in plots.items()}
+
+    return Evaluator(card.label, peaks, gains)
+
+
+# linearity
+
+def input_transfer(sim: Simulator, card: Path, tank_code: int, bias_code: int) -> float:
+    """|V(C_in)| per volt of the source's EMF at 2.45 GHz, from an AC run of the card."""
+    body = model_body(deck_body("ac", tank_code, bias_code).split(".control", 1)[0])
+    body += (
+        ".control\n"
+        "ac lin 1 2.45g 2.45g\n"
+        f"let vcin = v(rfin) - v({fit.MODEL_GATE})\n"
+        "let vsrc = emf + 0*v(out)\n"
+        "set filetype=ascii\n"
+        "write transfer.raw frequency vcin vsrc\n"
+        ".endc\n"
+        ".end\n")
+    plot = rf.find_plot(rf.read_raw(sim.run("model_transfer", body, netlist=card) / "transfer.raw"), rf.AC_PLOT)
+    return abs(fit.at_carrier(plot, "vcin") / fit.at_carrier(plot, "vsrc"))
+
+
+def linearity(sim: Simulator, corner_card: FittedCard, trim: Trim) -> tuple[dict[str, float], list[str]]:
+    """The corner card's gm3 from the compression bench on the transistors, then IIP3 and P1dB on the card.
+
+    IIP3 and P1dB follow from the card's equations (the head of fit.py), with the
+    input transfer read from an AC run of the card; no large-signal run of the model.
+    """
+    levels = fit.compression_levels(sim.deck("compression", trim.tank_code, trim.bias_code))
+    transfer = input_transfer(sim, corner_card.path, trim.tank_code, trim.bias_code)
+    ratio = fit.cubic_ratio(levels, transfer)
+
+    parameters = corner_card.card.parameters
+    gm = fit.power_law(parameters["gm0"], parameters["gm_exp"], trim.bias_code)
+    parameters["gm3"] = ratio * gm
+    corner_card.path.write_text(corner_card.card.text("corner conditions, gm3 at the chosen codes"))
+
+    (_, gain_low), (_, gain_high) = levels
+    results = {"compression_db": 20 * math.log10(gain_high / gain_low), "model_gm3_per_gm": ratio}
+    notes = []
+    for name, label, value in (("iip3_dbm", "IIP3", fit.iip3_dbm(ratio, transfer)),
+                               ("p1db_dbm", "1 dB compression point", fit.p1db_dbm(ratio, transfer))):
+        if value is None:
+            notes.append(f"note: the model has no {label}, since its gm3 / gm is {ratio:.4g} per V^2")
+        else:
+            results[name] = value
+    return results, notes
+
+
 def main(argv: list[str]) -> int:
     """Under signoff the corner comes from its environment; on its own, from --corner NAME."""
     try:
@@ -289,36 +428,29 @@ def main(argv: list[str]) -> int:
     except (KeyError, corner.CornerError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
+    sample = os.environ.get("SIGNOFF_SEED", "")
 
     try:
-        trim_at = folder / "trim_header.spice"
-        trim_at.write_text(trim_header(header.read_text()))
         sim = Simulator(header, netlist, folder)
+        cards = fit_cards(sim, header, folder)
 
-        # one card where the codes are chosen, one where the rows compare
-        cards = {}
-        for name, conditions in (("trim", trim_at), ("corner", header)):
-            card = fit.fit(sim.run, conditions, BENCHES)
-            cards[name] = folder / f"card_{name}.spice"
-            cards[name].write_text(card.text(f"{name} conditions"))
-            for check, value in card.checks.items():
-                print(f"fit check, {name} card: {check} {value:.3g}")
-
-        def scan_tank(bias_code: int) -> dict[int, float]:
-            plots = sim.scan("tank_scan", trim_at, TANK_CODES, "tank_code", NOMINAL_TANK, bias_code, cards["trim"])
-            return {code: rf.peak_frequency(plot, source="vsrc") for code, plot in plots.items()}
-
-        def scan_bias(tank_code: int) -> dict[int, float]:
-            plots = sim.scan("bias_scan", trim_at, BIAS_CODES, "bias_code", tank_code, NOMINAL_BIAS, cards["trim"])
-            return {code: rf.voltage_gain_db(plot, source="vsrc") for code, plot in plots.items()}
-
-        trim = choose(scan_tank, scan_bias)
-        for note in trim.notes:
-            print(note)
+        trim = choose(evaluator(sim, cards["trim"]), evaluator(sim, cards["hot"]))
+        for line in trim.choices + trim.notes:
+            print(line)
 
         # the transistors at the model's codes, never a second choice
         results = measure(sim, trim)
-        results.update(model_figures(sim, cards["corner"], trim))
+
+        # The compression deck runs only on the nominal die, since the samples judge gain alone.
+        if sample:
+            print(f"compression deck skipped in mismatch sample {sample}, so iip3_dbm and p1db_dbm are the nominal die's")
+        else:
+            found, notes = linearity(sim, cards["corner"], trim)
+            results.update(found)
+            for note in notes:
+                print(note)
+
+        results.update(model_figures(sim, cards["corner"].path, trim))
         results.update(compare(results))
     except (TrimError, fit.FitError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ cwind p n {cw}
 * The core's source strap (TopMetal1, 15.0 um long and 31.92 um wide, as layout/core.py
 * prints it) adds 3.4 pH by Grover's formula for a flat strap. Extraction gives no inductance.
 .subckt coil_ls p n
-lstrap p strap 3.4p
+lstrap p strap 0.0034n
 x1 strap n coil l=1.5n q=10 cw=5f
 .ends coil_ls
 

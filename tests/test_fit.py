@@ -287,21 +287,33 @@ def test_compare_in_both_orders(sign):
 
 # constants that repeat the circuits and benches
 
+def _nano(pattern: str, text: str) -> float:
+    found = re.findall(pattern, text, re.MULTILINE)
+    assert len(found) == 1, pattern
+    return float(found[0]) * 1e-9
+
+
 def test_coil_constants_match_the_coil_models():
     coils = (ROOT / "circuits" / "coils.spice").read_text()
-    assert re.search(r"^x1 p n coil l=3n q=10 cw=30f$", coils, re.MULTILINE)
-    assert re.search(r"^x1 strap n coil l=1\.2n q=10 cw=5f$", coils, re.MULTILINE)
-    assert fit.LOAD_COIL["r_load"] == pytest.approx(15.394e9 * 3e-9 / 10)
-    assert fit.LS_LOSS == pytest.approx(15.394e9 * 1.2e-9 / 10)
+    load = _nano(r"^x1 p n coil l=(\S+)n q=10 cw=30f$", coils)
+    ls = _nano(r"^x1 strap n coil l=(\S+)n q=10 cw=5f$", coils)
+    strap = _nano(r"^lstrap p strap (\S+)n$", coils)
+    assert fit.LOAD_COIL["l_load"] == pytest.approx(load)
+    assert fit.LOAD_COIL["r_load"] == pytest.approx(15.394e9 * load / 10)
+    assert fit.LS_LOSS == pytest.approx(15.394e9 * ls / 10)
+    assert fit.LS == pytest.approx(ls + strap)
 
 
 def test_board_constants_match_the_benches():
+    values = []
     for path in (ROOT / "benches" / "board.spice", ROOT / "benches" / "surroundings.spice"):
         text = path.read_text()
-        assert re.search(r"^lg rfs lg_mid 7\.5n$", text, re.MULTILINE), path
-        assert re.search(r"^rlg lg_mid \S+ \{15\.394e9\*7\.5n/30\}$", text, re.MULTILINE), path
+        lg = _nano(r"^lg rfs lg_mid (\S+)n$", text)
+        assert re.search(rf"^rlg lg_mid \S+ {{15\.394e9\*{lg * 1e9:g}n/30}}$", text, re.MULTILINE), path
         assert re.search(r"^cpad \S+ 0 50f$", text, re.MULTILINE), path
-    assert fit.BOARD["r_lg"] == pytest.approx(15.394e9 * 7.5e-9 / 30)
+        values.append(lg)
+    assert values[0] == values[1] == pytest.approx(fit.BOARD["lg"])
+    assert fit.BOARD["r_lg"] == pytest.approx(15.394e9 * fit.BOARD["lg"] / 30)
     board = (ROOT / "benches" / "board.spice").read_text()
     assert re.search(rf"^vrf rfs 0 .* portnum 1 z0 {fit.SOURCE_OHMS:g}$", board, re.MULTILINE)
 

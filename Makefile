@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv model layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf test signoff check clean
+.PHONY: venv model layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf linearity test signoff check clean
 
 # The .pth puts python/ on the venv's path, so signoff's posts and commands find
 # the package without make's PYTHONPATH.
@@ -107,6 +107,28 @@ noise-rf: venv model
 	$(PYTHON) -c 'from pathlib import Path; from ruddertune import corner; corner.prepare("typical", Path("build/m1_gate"))'
 	cp benches/m1_gate.sp build/m1_gate/
 	cd build/m1_gate && ngspice -b m1_gate.sp 2>&1 | grep 'rg_ohm' >> ../../doc/records/noise_rfmode.txt
+
+# The transistors' two-tone IIP3 at each corner's trim codes, beside the model's IIP3 and P1dB, failures
+# recorded too. The trims share one call, and each corner's two-tone run then needs that corner's codes.
+LINEARITY_CORNERS := typical slow_hot slow_cold fast_cold
+LINEARITY_JOBS ?= 4
+comma := ,
+space := $(subst ,, )
+linearity: venv model layout
+	rm -rf build/linearity
+	mkdir -p build/linearity doc/records
+	echo "# Made by make linearity (lna_core extracted): signoff sim $(CONFIG) trim, then two_tone --at each corner's codes, at $(LINEARITY_CORNERS)" \
+		> doc/records/linearity.txt
+	signoff sim $(CONFIG) trim --corner $(subst $(space),$(comma),$(LINEARITY_CORNERS)) --samples 0 -j $(LINEARITY_JOBS) \
+		--out build/linearity/trim > build/linearity/trim.txt 2>&1 || echo "signoff sim trim exited with $$?" >> build/linearity/trim.txt
+	-$(MAKE) --no-print-directory -k -j $(LINEARITY_JOBS) $(LINEARITY_CORNERS:%=build/linearity/two_tone_%.txt)
+	$(PYTHON) -m ruddertune.linearity --record build/linearity $(LINEARITY_CORNERS) >> doc/records/linearity.txt
+
+build/linearity/two_tone_%.txt:
+	codes=$$($(PYTHON) -m ruddertune.linearity --codes build/linearity/trim/spec/trim/$*/command.log 2>&1) || \
+		{ echo "$$codes" > $@; exit 1; }; \
+	signoff sim $(CONFIG) two_tone --corner $* $$codes --out build/linearity/$* > $@ 2>&1 || \
+		{ status=$$?; echo "signoff sim two_tone exited with $$status" >> $@; exit $$status; }
 
 test: venv model extract
 	$(PYTHON) -m pytest tests

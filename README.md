@@ -109,6 +109,7 @@ That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the ve
 |---|---|
 | `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (lna_core extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (lna_core extracted) |
+| `make linearity` | the transistors' two-tone IIP3 (2.44 and 2.46 GHz at -45 and -35 dBm per tone), third-order slope and the gate's DC drift at each corner's trim codes, beside the model's IIP3 and P1dB, failures too, doc/records/linearity.txt (lna_core extracted) |
 | `make noise-rf` | NF with the kit's RF MOS model (rfmode = 1) on M1 and M2 beside the ordinary model, and M1's gate resistance, doc/records/noise_rfmode.txt (schematics) |
 | `make plots` | the datasheet's plots under doc/, from runs of the ac, noise and trim benches under build/plots (lna_core extracted) |
 

@@ -117,7 +117,7 @@ space := $(subst ,, )
 linearity: venv model layout
 	rm -rf build/linearity
 	mkdir -p build/linearity doc/records
-	echo "# Made by make linearity (lna_core extracted): signoff sim $(CONFIG) trim, then two_tone --at each corner's codes, at $(LINEARITY_CORNERS)" \
+	echo "# Made by make linearity (lna_core extracted): signoff sim $(CONFIG) trim, then signoff sim benches/linearity.toml two_tone --at each corner's codes, at $(LINEARITY_CORNERS)" \
 		> doc/records/linearity.txt
 	signoff sim $(CONFIG) trim --corner $(subst $(space),$(comma),$(LINEARITY_CORNERS)) --samples 0 -j $(LINEARITY_JOBS) \
 		--out build/linearity/trim > build/linearity/trim.txt 2>&1 || echo "signoff sim trim exited with $$?" >> build/linearity/trim.txt
@@ -127,7 +127,7 @@ linearity: venv model layout
 build/linearity/two_tone_%.txt:
 	codes=$$($(PYTHON) -m ruddertune.linearity --codes build/linearity/trim/spec/trim/$*/command.log 2>&1) || \
 		{ echo "$$codes" > $@; exit 1; }; \
-	signoff sim $(CONFIG) two_tone --corner $* $$codes --out build/linearity/$* > $@ 2>&1 || \
+	signoff sim benches/linearity.toml two_tone --corner $* $$codes --out build/linearity/$* > $@ 2>&1 || \
 		{ status=$$?; echo "signoff sim two_tone exited with $$status" >> $@; exit $$status; }
 
 test: venv model extract

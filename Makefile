@@ -55,14 +55,15 @@ trim: venv model extract
 sim: venv model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet plots, each from a run under build/plots on the extracted core; the PNGs under doc/ are made here
+# datasheet plots, each from a run under build/plots on the extracted core, and the two-tone plot from
+# the runs of make linearity, which must have run first; the PNGs under doc/ are made here
 PLOT_CORNERS := typical,slow_hot,slow_cold,fast_cold
 plots: venv model layout-png
 	rm -rf build/plots
 	signoff sim $(CONFIG) ac --corner typical --at tank_code=$(shell seq -s, 0 7) --samples 0 --out build/plots/tank_codes
-	signoff sim $(CONFIG) noise --corner typical --at bias_code=$(shell seq -s, 0 15) --samples 0 --out build/plots/bias_codes
+	signoff sim $(CONFIG) ac noise --corner typical --at bias_code=$(shell seq -s, 0 15) --samples 0 --out build/plots/bias_codes
 	signoff sim $(CONFIG) ac trim --corner $(PLOT_CORNERS) --samples 0 -j 4 --out build/plots/corners
-	$(PYTHON) -m ruddertune.plots build/plots doc
+	$(PYTHON) -m ruddertune.plots build/plots build/linearity doc
 
 # S11 and NF over every bias code at the trim's tank code for each corner, on the extracted core, recorded under doc/records
 SWEEP_CODES := $(shell seq -s, 0 15)

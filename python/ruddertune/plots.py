@@ -1,8 +1,10 @@
 """Datasheet plots from the runs that make plots leaves under one folder.
 
 tank_codes/  the ac deck at every tank code, typical corner
-bias_codes/  the noise deck at every bias code, typical corner
+bias_codes/  the ac and noise decks at every bias code, typical corner
 corners/     the ac deck at the nominal codes and the trim bench, at each corner
+
+The two-tone plot reads the runs of make linearity (build/linearity).
 """
 
 from __future__ import annotations
@@ -17,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import figures, rf, trim  # noqa: E402
+from . import figures, linearity, rf, trim  # noqa: E402
 
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
 SIZE = (6, 3.4)
@@ -61,13 +63,17 @@ def gain_curves(runs: Path, target: Path) -> None:
 
 
 def input_match(run: Path, target: Path) -> None:
+    """S11 at both ends of the DAC and at the chosen code; the trim bench runs sparam in that order."""
     runs = sorted(run.glob("*_sparam"))
-    if len(runs) != 2:
-        raise ValueError(f"{run}: expected the sparam runs at the chosen bias code and at code 15")
     chosen = int(figures.printed(run / "command.log", "bias_code"))
+    codes = sorted({chosen, trim.BIAS_CODES[0], trim.BIAS_CODES[-1]})
+    if len(runs) != len(codes):
+        raise ValueError(f"{run}: expected {len(codes)} sparam runs for bias codes {codes}, found {len(runs)}")
+    order = [chosen] + [code for code in (trim.BIAS_CODES[0], trim.BIAS_CODES[-1]) if code != chosen]
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    for folder, label in ((runs[0], f"bias code {chosen} (chosen)"), (runs[1], "bias code 15")):
+    for folder, code in zip(runs, order):
         network = rf.s_network(rf.find_plot(rf.read_raw(folder / "sparam.raw"), rf.SP_PLOT))
+        label = f"bias code {code}" + (" (chosen)" if code == chosen else "")
         axes.plot(network.f / 1e9, network.s_db[:, 0, 0], label=label)
     axes.axhline(-8, color="grey", linewidth=0.8)
     axes.axvspan(*(band / 1e9 for band in rf.S11_BAND), color="grey", alpha=0.1)
@@ -77,13 +83,16 @@ def input_match(run: Path, target: Path) -> None:
     _save(figure, axes, target)
 
 
-def noise_bias_codes(runs: Path, target: Path) -> None:
-    noise = [figures.noise(_run(runs / f"typical_bias_code_{code}.0"))["nf_db"] for code in trim.BIAS_CODES]
+def gain_noise_bias_codes(runs: Path, target: Path) -> None:
+    gain = [figures.ac(_run(runs / "ac" / f"typical_bias_code_{code}.0"))["gain_db"] for code in trim.BIAS_CODES]
+    noise = [figures.noise(_run(runs / "noise" / f"typical_bias_code_{code}.0"))["nf_db"] for code in trim.BIAS_CODES]
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    axes.plot(trim.BIAS_CODES, noise, marker="o")
+    axes.plot(trim.BIAS_CODES, gain, marker="o", color="C0")
     axes.set_xlabel("bias code")
-    axes.set_ylabel("noise figure at 2.45 GHz (dB)")
-    axes.set_ylim(0, None)
+    axes.set_ylabel("voltage gain at 2.45 GHz (dB)", color="C0")
+    other = axes.twinx()
+    other.plot(trim.BIAS_CODES, noise, marker="s", color="C1")
+    other.set_ylabel("noise figure at 2.45 GHz (dB)", color="C1")
     _save(figure, axes, target)
 
 
@@ -123,17 +132,42 @@ def model_against_transistors(runs: Path, target: Path) -> None:
     _save(figure, axes, target)
 
 
+def two_tone(folder: Path, target: Path, corner: str = "typical") -> None:
+    """The model's fundamental and third-order product per tone, referred to the input, with the transistors' points."""
+    log = _run(folder / "trim" / "spec" / "trim" / corner) / "command.log"
+    iip3 = figures.printed(log, "iip3_dbm")
+    p1db = figures.printed(log, "p1db_dbm")
+    results = linearity.read_folder(_one(_run(folder / corner / "spec" / "two_tone"), f"{corner}_*"))
+    levels = np.linspace(-60, -5, 56)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    axes.plot(levels, levels, color="C0", label="tone, model")
+    axes.plot(levels, 3 * levels - 2 * iip3, color="C1", label="third-order product, model")
+    points = [results["level_low_dbm"], results["level_high_dbm"]]
+    products = [points[0] + results["im3_at_low_dbc"], points[1] + results["im3_at_high_dbc"]]
+    axes.plot(points, products, "s", color="C1", label="third-order product, transistors")
+    axes.axvline(p1db, color="grey", linestyle="--", linewidth=0.8)
+    axes.annotate(f"model IIP3 {iip3:.1f} dBm", (iip3, iip3), xytext=(-45, 0), fontsize=8,
+                  arrowprops={"arrowstyle": "->"})
+    axes.set_ylim(-120, 0)
+    axes.set_xlabel("available power per tone (dBm)")
+    axes.set_ylabel("output referred to the input (dBm)")
+    axes.set_title(f"{corner}, codes as trimmed; dashed: model P1dB", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    _save(figure, axes, target)
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 3:
-        print("usage: python -m ruddertune.plots RUNS_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python -m ruddertune.plots RUNS_FOLDER LINEARITY_FOLDER OUTPUT_FOLDER", file=sys.stderr)
         return 2
-    runs, output = Path(argv[1]), Path(argv[2])
+    runs, two_tones, output = Path(argv[1]), Path(argv[2]), Path(argv[3])
     try:
         gain_curves(runs / "tank_codes" / "spec" / "ac", output / "gain_tank_codes.png")
         input_match(runs / "corners" / "spec" / "trim" / "typical", output / "input_match.png")
-        noise_bias_codes(runs / "bias_codes" / "spec" / "noise", output / "nf_bias_codes.png")
+        gain_noise_bias_codes(runs / "bias_codes" / "spec", output / "bias_codes.png")
         peak_spread(runs / "corners" / "spec", output / "fpeak_corners.png")
         model_against_transistors(runs / "corners" / "spec", output / "model_against_transistors.png")
+        two_tone(two_tones, output / "two_tone.png")
     except (ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import corner, figures, fit, rf
+from . import corner, figures, fit, noise_parts, rf
 
 TARGET_HZ = rf.CARRIER
 GAIN_FLOOR_DB = 15.0 + 1.0
@@ -257,6 +257,15 @@ def measure(sim: Simulator, trim: Trim) -> dict[str, float]:
     return results
 
 
+def noise_budget(sim: Simulator, trim: Trim) -> dict[str, float]:
+    """Each block's share of F - 1 at the chosen codes, from every device's noise at OUT."""
+    run = sim.deck("noise_parts", trim.tank_code, trim.bias_code)
+    noise = rf.find_plot(rf.read_raw(run / "parts.raw", repeats=True), rf.NOISE_PLOT)
+    gain = rf.find_plot(rf.read_raw(run / "noise_gain.raw"), rf.AC_PLOT)
+    blocks = noise_parts.by_block(noise_parts.shares(noise, gain), sim.netlist.read_text())
+    return {f"nf_part_{name}": share for name, share in blocks.items()}
+
+
 def bias_shift_pct(reference: Path, runs: list[Path]) -> float:
     """Largest move of OUT's DC level or the supply current from the reference run, in percent."""
     shift = 0.0
@@ -452,6 +461,7 @@ def main(argv: list[str]) -> int:
 
         results.update(model_figures(sim, cards["corner"].path, trim))
         results.update(compare(results))
+        results.update(noise_budget(sim, trim))
     except (TrimError, fit.FitError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

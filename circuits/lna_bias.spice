@@ -101,7 +101,7 @@ xrep1 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M1's 32 finge
 xrep2 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
 xrepc1 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M2's 32 fingers
 xrepc2 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrdeg srep gnd gnd rsil w=1u l=6u    $ about 16 times the Ls model's 2.3 ohm, so the ratio holds as M1's source rises with the code
+xrdeg srep gnd gnd rsil w=1u l=6u    $ about 50 ohm with its contacts, near 16 times the Ls model's 2.3 ohm, so the ratio holds as M1's source rises
 xcrep rep gnd cap_cmim w=50u l=50u    $ 3.75 pF, settles rep in a few ns
 
 * gate feed, four equal segments of rppd

@@ -248,3 +248,131 @@ Review of the drawn core plan
        3.4 pH is added to the Ls model.
      - row gate_feed (0.83 ohm, at most 2) and the strap line in
        circuits/coils.spice
+
+Review of the landed specification
+----------------------------------
+
+The landing that met the specification on the extracted core was reviewed from
+a clean-clone run, its logs, the drawn core and a probe that scaled every
+current of the macro. These cases led to the re-ranged design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The gain after trim (26.2 to 27.8 dB) stood 11 dB over the floor, so
+       the bias trim always chose code 0 and the macro spent 7.4 mW.
+     - serious
+     - M1 runs at 0.8 to 1.55 mA over the DAC, the load coil is 1.05 nH and
+       the follower runs at 1 mA, so the gain sits on its floor inside the
+       DAC's range (doc/failures.rst, the re-range entries).
+     - project rows bias_inside (code 1 to 14 at every corner) and
+       power_floor (at most 3.5 mW at typical)
+   * - B2
+     - Codes chosen at 1.2 V and 27 C lose about 1 dB at 1.08 V and 85 C,
+       the whole margin once the gain sits at its floor.
+     - serious
+     - The bias code is chosen on a third card, fitted at the corner's
+       process with 1.08 V and 85 C, and the trim bench prints the card that
+       chose each code.
+     - row gain at every corner, and tests of the choice with a card that
+       misses the floor only when hot (tests/test_trim.py)
+   * - B3
+     - The cascode node carried 3 mA in one 1.2 um Metal2 band.
+     - serious
+     - The cascode node is drawn at least 1 um wide per mA of M1's largest
+       current (2.0 mA), and the layout bench prints the ratio.
+     - project row cas_width in signoff/lna_core.toml
+   * - B4
+     - 170 um of the RF gate net ran into the bias region and extracted at
+       92 fF.
+     - serious
+     - R_iso sits beside M1's gate strap, so the long wire hangs on the
+       replica node. The layout bench prints the extracted gate net's wiring
+       capacitance.
+     - figure layout.gate_wire_ff, and rows s11 and nf
+   * - B5
+     - The replica was two bare edge fingers 20 um from M1, and M2 had no
+       dummies.
+     - moderate
+     - The replica stack sits in M1's row with dummy fingers on both sides,
+       and M2 has a dummy finger at each end.
+     - the drawing (layout/amp.py) and its LVS; no simulation here sees
+       stress
+   * - B6
+     - No fill exclusion over the RF nets, and the source strap's inductance
+       from a formula for long thin straps.
+     - minor
+     - The RF wiring carries the kit's nofill shapes, and the strap's
+       inductance comes from the partial inductance of a flat strip, valid
+       at any aspect ratio.
+     - the core's DRC, LVS and extraction, and the strap line in
+       circuits/coils.spice
+   * - B7
+     - The core bench read |v(out)| / v_s, 6 dB under the specification's
+       voltage gain.
+     - moderate
+     - The core bench prints 2 |v(out)| / v_s.
+     - row core_gain against the ac deck at the nominal codes
+   * - B8
+     - The model is least accurate between its fitted bias codes, where the
+       re-ranged trim chooses.
+     - minor
+     - The DAC step stays small (0.1 to 0.3 dB), and the model row compares
+       at the chosen codes.
+     - row model at every corner
+
+Review of the re-range plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With code 0 nominal, an untrimmed slow die at tank code 4 would miss
+       15 dB.
+     - serious
+     - The nominal bias code is 15, the DAC's top, and the slow die's floor
+       at 1.08 V and 85 C lies about 1.5 dB under code 15.
+     - rows core_gain and function_typical, and ``make crossings``
+   * - P2
+     - A transistor two-tone run takes about five minutes on the extracted
+       core, too long for CI at four corners.
+     - serious
+     - IIP3 is a row on the model, whose gm3 is fitted from the compression
+       bench (two levels of one tone in a 25 ns run). ``make linearity``
+       records the transistors' two-tone IIP3 beside the model's.
+     - project row iip3, doc/records/linearity.txt
+   * - P3
+     - Tones half a bin off the FFT grid read their leakage 8 to 9 dB under
+       the tones.
+     - serious
+     - The two-tone reader fits every tone and product at its exact
+       frequency with the mean, and fails a slope outside 3 +/- 0.3.
+     - tests/test_linearity.py, with tones half a bin off the grid
+   * - P4
+     - Cutting the gain after M1 makes every later stage count in the NF.
+     - serious
+     - Each block's share of F - 1 is listed by the trim bench from .noise.
+       The vbn node is decoupled, the sink runs at L = 1 um, and R_iso is
+       90 kohm with Cb at 2 pF.
+     - rows nf and nf_b0, the trim bench's nf_part figures
+   * - P5
+     - The DAC's range was sized on a power law of 0.5, where the first
+       design showed 0.28.
+     - moderate
+     - At the re-ranged density the gain goes as about the 0.46 power of the
+       current, so (16 + B) / 16 already spans about 2.4 dB.
+     - rows bias_inside and gain at every corner

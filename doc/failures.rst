@@ -196,3 +196,65 @@ the loop, the feedback, the stage and the tank's open-loop impedance at
 gain error after trim was at most 0.006 dB, its peak error at most 2.2 MHz and
 its gain error at bias code 15 at most 0.015 dB at the four corners
 (``python -m ruddertune.trim --corner`` at each corner).
+
+Re-range: gain that stayed above the floor
+------------------------------------------
+
+The first re-ranged copy kept the 3 nH load and cut only the currents (M1 at
+0.75 to 2.2 mA, the follower at 0.75 mA). At the typical corner the gain at
+tank code 4 ran from 21.0 to 25.0 dB over the DAC, so the procedure would still
+have stopped at code 0. A 1.5 nH load with the bank scaled two times gave 17.2
+to 21.1 dB at typical and 13.9 to 18.4 dB at slow_hot, but the trimmed gain at
+1.08 V and 85 C still reached 16.2 dB at code 0 on the slow die. The load is now
+1.05 nH, with the bank's units, switches and fixed plate scaled 2.9 times for the
+same fractional range, and every die lands between codes 3 and 6 at 1.08 V and
+85 C on the schematics. These runs were on copies of the schematics with 50 fF
+on the gate, 15 fF on the cascode node and 26 fF on the tank standing in for the
+core's wiring.
+
+Re-range: noise of the vbn mirror
+---------------------------------
+
+With the gain cut after M1, the NF at slow_hot and code 7 was 3.3 dB, and
+.noise put 18 % of the added noise in the vbn diode and the PMOS units that
+feed it, which reach OUT through M4's gate. A 1.95 pF cmim on vbn shorts that
+noise at 2.45 GHz, and M4 and the vbn diode at L = 1 um lower the sink's own gm.
+The NF there fell to 2.5 dB. The follower and its sink still add about a fifth
+of F - 1 at slow_hot, because the follower runs at 1 mA.
+
+Re-range: NF at the bottom of a wider DAC
+-----------------------------------------
+
+A DAC of I_B = IREF (8 + B) / 8, about three times its lowest current as first
+planned, put M1 at 0.5 mA at code 0. NF there reached 4.1 dB at slow_hot, over
+the 3.5 dB that every code must meet. At this current density the gain goes as
+about the 0.46 power of the current, not the 0.28 of the first design, so the
+present (16 + B) / 16 range already moves the gain by 2.4 dB. The DAC keeps
+(16 + B) / 16 with M1 at 0.8 to 1.55 mA, and NF at code 0 and slow_hot is
+about 3.0 dB on the schematics with estimated wiring.
+
+Re-range: the replica's drain at a third of the current
+-------------------------------------------------------
+
+With M1 at about 1 mA, the replica as a diode with the 2.2 kohm shift under
+its drain gave a DAC error of 6.7 % at typical and 10.0 % at fast_cold. M1 now
+runs at 4 to 12 uA per um, where its current moves about 1 % for 10 mV of
+drain voltage, and the shift resistor cannot hold the replica's drain on M1's
+over the code: at l = 25 um the error was 10 to 17 %, and longer shifts pushed
+the replica into triode at the top codes. The fix changes the bias. The replica
+is now a stack of two M1 fingers under two M2 fingers, the same density as M1
+and M2, and M2's gate (vcas) comes from a diode at a higher overdrive instead of
+VDDF, so both drains sit at vcas less the cascode's Vgs. That alone left a 5 %
+sag, from the 2.3 ohm of the Ls model under M1's source, which the replica did
+not see. An rsil of about 50 ohm under the replica's source (w = 1 um, l = 6 um,
+near 16 times 2.3 ohm with its contacts) takes it out. The DAC error is now at most 1.2 % at the four sign-off
+corners and at most 2.1 % at the crossings of the specification's ranges, on
+the schematics, and the headroom problem of the earlier replica at the fast
+crossings is gone because vcas no longer follows the supply.
+
+Re-range: a narrower cascode
+----------------------------
+
+A cascode of 16 fingers under M1's 32, to cut the capacitance on the cascode
+node, lowered the gain by 0.3 to 0.6 dB and raised NF by 0.1 to 0.2 dB at
+typical and slow_hot. M2 stays at M1's width.

@@ -279,7 +279,7 @@ def bias_shift_pct(reference: Path, runs: list[Path]) -> float:
 
 
 def model_figures(sim: Simulator, card: Path, trim: Trim) -> dict[str, float]:
-    """Gain and peak on the corner's own card at the chosen codes and at bias code 15, and NF."""
+    """Gain and peak on the corner's own card at the chosen codes and at bias code 15, NF and supply power."""
     codes = (trim.bias_code, BIAS_CODES[-1])
     plots = sim.scan("model_check", sim.header, codes, "bias_code", trim.tank_code, trim.bias_code, card)
     chosen, top = plots[codes[0]], plots[codes[1]]
@@ -288,6 +288,7 @@ def model_figures(sim: Simulator, card: Path, trim: Trim) -> dict[str, float]:
         "model_fpeak_mhz": rf.peak_frequency(chosen, source="vsrc") / 1e6,
         "model_gain_db_b15": rf.voltage_gain_db(top, source="vsrc"),
         "model_nf_db": figures.noise(sim.deck("noise", trim.tank_code, trim.bias_code, card))["nf_db"],
+        "model_power_mw": figures.printed(sim.deck("power", trim.tank_code, trim.bias_code, card) / "run.log", "power_mw"),
     }
 
 
@@ -305,6 +306,7 @@ SIDE_BY_SIDE = (
     ("peak-gain frequency", "MHz", "model_fpeak_mhz", "fpeak_mhz"),
     ("voltage gain at bias code 15", "dB", "model_gain_db_b15", "gain_db_b15"),
     ("noise figure at 2.45 GHz", "dB", "model_nf_db", "nf_db"),
+    ("supply power", "mW", "model_power_mw", "power_mw"),
 )
 
 

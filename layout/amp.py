@@ -41,7 +41,7 @@ RISO_EAST = M1_X - 0.8
 RISO_Y = ROW + 7.4
 RISO_PITCH = 2.0
 
-# Emitter degeneration of the replica between it and M1
+# Replica source degeneration, between the replica and M1
 RDEG_X = M1_X - 2.7
 RDEG_Y = 2.9
 
@@ -183,7 +183,9 @@ def draw_amp(ly):
     columns = int((right - left - 0.6) / 0.41)
     place(cell, via(ly, "Metal1", "Metal3", columns, 2), (left + right) / 2, strap_centre)
 
-    # Replica slice of M1 beside it, dummies on srep like M1's on src
+    # Replica slice of M1 beside it, with end fingers like M1's
+    # The schematic has no replica dummies, so their gates go to their own diffusion
+    # (srep here, drep in the cascode slice), and LVS drops them as shorted devices.
     replica = device(ly, "nmos", w=f"{4 * REPLICA_FINGERS}u", l="0.13u", ng=str(REPLICA_FINGERS))
     place(cell, replica, REP_X, ROW)
     outer, inner = end_dummy_strips(REPLICA_FINGERS)
@@ -193,7 +195,7 @@ def draw_amp(ly):
     rep_right = REP_X + device_width(REPLICA_FINGERS)
     rect(cell, ly, "Metal2", REP_X, ROW + SOURCE_BAND[0], RDEG_X + 0.7, ROW + SOURCE_BAND[1])
 
-    # Replica slice of M2 west of it, dummies on drep like M2's on cas
+    # Replica slice of M2 west of it
     place(cell, replica, REPC_X, ROW)
     strip_vias(cell, ly, REPC_X, outer, cas_centre)
     strip_vias(cell, ly, REPC_X, inner, band_centre)

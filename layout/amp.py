@@ -3,7 +3,7 @@ from draw import (PITCH, device, device_width, finger_x, nofill, place, rect, st
                   vwire)
 
 AMP_WIDTH = 129.0
-AMP_HEIGHT = 57.0
+AMP_HEIGHT = 85.0
 
 # Device row, fingers 4 um high from ROW
 ROW = 8.0
@@ -25,14 +25,15 @@ TOP_VIA_ROWS = (4.45, 5.29)
 COLLECTOR_TOP = 2.0
 GATE_TM1_BOTTOM = 4.03
 
-# Cb plates and the gate bus under them
-CB_X = 2.6
-CB_Y = 30.0
+# Cb plates stacked over M1, their top plates joined by a TopMetal1 link
 CB_SIZE = 25.8
+CB_X = M1_X + device_width(M1_FINGERS) / 2 - CB_SIZE / 2
+CB_Y = 30.0
 CB_PITCH = 28.0
 CB_PLATES = 2
-GATE_BUS_Y = (26.0, 31.0)
+CB_LINK_WIDTH = 15.0
 RFIN_Y = (38.0, 48.0)
+RFIN_STRAP_X = (CB_X - 4.0, CB_X)
 
 # R_iso, four rppd segments stacked above the replica, both ends at the east
 RISO_SEGMENTS = 4
@@ -56,7 +57,7 @@ CCAS_Y = 8.0
 CCAS_SIZE = 36.0
 
 # Tank riser over M2, and the gnd stub to the core's bus
-DRAIN_RISER_X = (M2_X + device_width(M2_FINGERS) / 2 - 4.0, M2_X + device_width(M2_FINGERS) / 2 + 4.0)
+DRAIN_RISER_X = (M2_X + device_width(M2_FINGERS) - 8.8, M2_X + device_width(M2_FINGERS) - 0.8)
 GND_PIN_X = (M2_X + 1.0, M2_X + 5.0)
 TIE_X = (VCAS_WEST_X - 1.0, CCAS_X + CCAS_SIZE)
 
@@ -127,9 +128,14 @@ def draw_amp(ly):
     # Cb plates and RFIN
     cap = device(ly, "cmim", w=f"{CB_SIZE}u", l=f"{CB_SIZE}u")
     for i in range(CB_PLATES):
-        place(cell, cap, CB_X + CB_PITCH * i, CB_Y)
-    cb_right = CB_X + CB_PITCH * (CB_PLATES - 1) + CB_SIZE + 0.6
-    rect(cell, ly, "Metal5", 0.0, RFIN_Y[0], cb_right, RFIN_Y[1])
+        place(cell, cap, CB_X, CB_Y + CB_PITCH * i)
+    cb_top = CB_Y + CB_PITCH * (CB_PLATES - 1) + CB_SIZE
+    link_x = (CB_X + (CB_SIZE - CB_LINK_WIDTH) / 2, CB_X + (CB_SIZE + CB_LINK_WIDTH) / 2)
+    for i in range(CB_PLATES - 1):
+        y = CB_Y + CB_PITCH * i + CB_SIZE
+        rect(cell, ly, "TopMetal1", link_x[0], y - 1.0, link_x[1], y + CB_PITCH - CB_SIZE + 1.0)
+    rect(cell, ly, "Metal5", 0.0, RFIN_Y[0], RFIN_STRAP_X[1], RFIN_Y[1])
+    rect(cell, ly, "Metal5", RFIN_STRAP_X[0], RFIN_Y[0], RFIN_STRAP_X[1], cb_top - 10.0)
 
     # M1, end fingers are xdummy1 and xdummy2 on src
     m1 = device(ly, "nmos", w=f"{4 * M1_FINGERS}u", l="0.13u", ng=str(M1_FINGERS))
@@ -147,9 +153,8 @@ def draw_amp(ly):
     place(cell, via(ly, "Metal1", "Metal5", columns, 2), (left + right) / 2, strap_centre)
     top_vias(cell, ly, left + 0.1, right - 0.1, [ROW + y for y in TOP_VIA_ROWS])
 
-    # Gate bus from the Cb top plates down to the strap
-    rect(cell, ly, "TopMetal1", CB_X + 0.3, GATE_BUS_Y[0], m1_right(), GATE_BUS_Y[1])
-    rect(cell, ly, "TopMetal1", M1_X, ROW + GATE_TM1_BOTTOM, m1_right(), GATE_BUS_Y[0])
+    # Gate drop from the lower Cb top plate to the strap
+    rect(cell, ly, "TopMetal1", M1_X, ROW + GATE_TM1_BOTTOM, m1_right(), CB_Y + 1.0)
 
     # Source strap collector over M1
     band_to_top(cell, ly, M1_X, m1_right(), SOURCE_BAND)
@@ -257,10 +262,11 @@ def draw_amp(ly):
     rect(cell, ly, "Metal3", GND_PIN_X[0], 0.0, GND_PIN_X[1], TIE_Y + 0.81)
 
     # Fill exclusion over the RF wiring
-    nofill(cell, ly, ["Metal5", "TopMetal1"], 0.0, RFIN_Y[0], cb_right, RFIN_Y[1])
-    nofill(cell, ly, ["TopMetal1"], CB_X, GATE_BUS_Y[0], m1_right(), GATE_BUS_Y[1])
+    nofill(cell, ly, ["Metal5"], 0.0, RFIN_Y[0], RFIN_STRAP_X[1], RFIN_Y[1])
+    nofill(cell, ly, ["Metal5"], RFIN_STRAP_X[0], RFIN_Y[0], RFIN_STRAP_X[1], cb_top - 10.0)
+    nofill(cell, ly, ["TopMetal1"], link_x[0], CB_Y, link_x[1], cb_top)
     nofill(cell, ly, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"],
-          RISO_EAST, ROW + GATE_STRAP[0], m1_right(), GATE_BUS_Y[0])
+          RISO_EAST, ROW + GATE_STRAP[0], m1_right(), CB_Y)
     nofill(cell, ly, list(CAS_LAYERS), M1_X, cas_y1, m2_right(), cas_y2)
     nofill(cell, ly, ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"],
           M2_X, ROW, m2_right(), ROW + COLLECTOR_TOP)

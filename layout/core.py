@@ -101,15 +101,17 @@ CUT = {"Cont": 15.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia
 
 
 def gate_feed(ly, amp_cell, fingers):
-    """M1's gate feed in ohm, from the farther Cb plate to the fingers' contacts; the fingers' own poly apart."""
+    """M1's gate feed in ohm, from the Cb plates' centres to the fingers' contacts; the fingers' own poly apart."""
     m1_left = amp.finger_x(amp.M1_X, 1) - 0.15
     m1_right = amp.finger_x(amp.M1_X, amp.M1_FINGERS - 2) + 0.15
     m1_width = amp.device_width(amp.M1_FINGERS)
     strap_box = pya.Box(um(m1_left), um(amp.ROW + 4.0), um(m1_right), um(amp.ROW + amp.GATE_STRAP[1]))
 
-    bus_height = amp.GATE_BUS_Y[1] - amp.GATE_BUS_Y[0]
-    bus = (amp.M1_X + m1_width / 2 - amp.CB_X - amp.CB_SIZE / 2) / bus_height * SHEET["TopMetal1"]
-    drop = (amp.GATE_BUS_Y[0] - amp.ROW - sum(amp.GATE_STRAP) / 2) / m1_width * SHEET["TopMetal1"]
+    # Half the current comes from the upper plate across the link and half of each
+    # plate, so that path counts a quarter of its resistance.
+    gap = amp.CB_PITCH - amp.CB_SIZE
+    link = (1 + gap / amp.CB_LINK_WIDTH) * SHEET["TopMetal1"] / 4
+    drop = (amp.CB_Y + amp.CB_SIZE / 2 - amp.ROW - sum(amp.GATE_STRAP) / 2) / m1_width * SHEET["TopMetal1"]
     cuts = 0.0
     for name, resistance in CUT.items():
         count = (pya.Region(amp_cell.begin_shapes_rec(layer(ly, name))) & pya.Region(strap_box)).count()
@@ -125,7 +127,7 @@ def gate_feed(ly, amp_cell, fingers):
     # poly from the active edge through the endcap to the bar's contacts, every finger in parallel
     poly = (0.07 / 0.13 + 0.20 / amp.PITCH) * SHEET["GatPoly"] / fingers
     finger = 4.0 / 0.13 * SHEET["GatPoly"] / 3 / fingers
-    return bus + drop + cuts + strap + poly, finger
+    return link + drop + cuts + strap + poly, finger
 
 
 def cas_width(ly, amp_cell):

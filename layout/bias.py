@@ -1,5 +1,5 @@
 """Bias region: the DAC array and its switches, the PMOS mirror row, and the caps on rep and vbn."""
-from draw import device, hwire as bias_hwire, place, rect, via, vwire as bias_vwire
+from draw import device, hwire, place, rect, via, vwire
 
 BIAS_WIDTH = 155.0
 BIAS_HEIGHT = 115.5
@@ -158,13 +158,13 @@ def draw_bias(ly):
         rect(cell, ly, "GatPoly", bias_slot(row, first)[0] + 1.34, bar_y - 0.2, 126.4, bar_y + 0.2)
         place(cell, bar_via, 126.1, bar_y)
         rect(cell, ly, "Metal1", 125.85, bar_y - 0.15, 126.35, bar_y + 0.15)
-        bias_hwire(cell, ly, "Metal2", 125.95, collector_x["iref"] + 0.145, bar_y, 0.3)
+        hwire(cell, ly, "Metal2", 125.95, collector_x["iref"] + 0.145, bar_y, 0.3)
         place(cell, track_via, collector_x["iref"], bar_y)
 
         # drain tracks to the collectors
         for net, start in track_x.items():
             track_y = top + 1.35 + track_gap * BIAS_TRACK_NETS.index(net)
-            bias_hwire(cell, ly, "Metal2", start - 0.145, collector_x[net] + 0.145, track_y, 0.3)
+            hwire(cell, ly, "Metal2", start - 0.145, collector_x[net] + 0.145, track_y, 0.3)
             place(cell, track_via, collector_x[net], track_y)
 
     # ground spine west of the array
@@ -173,7 +173,7 @@ def draw_bias(ly):
         place(cell, stack_via, 56.0, y)
 
     for net, x in collector_x.items():
-        bias_vwire(cell, ly, "Metal3", x, 6.5, 72.0, 0.6)
+        vwire(cell, ly, "Metal3", x, 6.5, 72.0, 0.6)
 
     # switch column with its substrate tie strip
     place(cell, device(ly, "ptap1", w="1u", l="57.5u"), 137.6, 2.5)
@@ -213,15 +213,15 @@ def draw_bias(ly):
         # source to its leg collector, drain to its mirror or iref
         tap_x = x0 + 0.405
         place(cell, rail_via, tap_x, y0 - 1.1)
-        bias_hwire(cell, ly, "Metal4", collector_x[source], tap_x, y0 - 1.1, 0.62)
+        hwire(cell, ly, "Metal4", collector_x[source], tap_x, y0 - 1.1, 0.62)
         place(cell, landing_via, collector_x[source], y0 - 1.1)
         place(cell, rail_via, tap_x, y0 + 3.3)
-        bias_hwire(cell, ly, "Metal4", vertical_x[drain], tap_x, y0 + 3.3, 0.62)
+        hwire(cell, ly, "Metal4", vertical_x[drain], tap_x, y0 + 3.3, 0.62)
         place(cell, landing_via, vertical_x[drain], y0 + 3.3)
 
         if gate == "vddf":
             place(cell, supply_gate_via, gate_x, y0 + 2.6)
-            bias_hwire(cell, ly, "Metal4", gate_x, vddf_drop_x + 0.4, y0 + 2.6, 0.62)
+            hwire(cell, ly, "Metal4", gate_x, vddf_drop_x + 0.4, y0 + 2.6, 0.62)
         else:
             place(cell, pin_gate_via, gate_x, y0 + 2.6)
 
@@ -231,13 +231,13 @@ def draw_bias(ly):
 
     # vddf to the always-on switch gates
     always_on_y = BIAS_SWITCH_Y + BIAS_SWITCH_PITCH * 4
-    bias_vwire(cell, ly, "Metal4", vddf_drop_x, always_on_y + 2.2, BIAS_PMOS_Y + 29.55, 0.8)
+    vwire(cell, ly, "Metal4", vddf_drop_x, always_on_y + 2.2, BIAS_PMOS_Y + 29.55, 0.8)
     place(cell, landing_via, vddf_drop_x, BIAS_PMOS_Y + 29.25)
 
     # vbn and vcas diodes beside the switch column's tie
     diode_via = via(ly, "GatPoly", "Metal1", 1, 1)
     diodes = [("vbn", "2u", "1u", 2.0, 1.0, 56.0), ("vcas", "1u", "2u", 1.0, 2.0, 50.5)]
-    diode_right = {}
+    bridge = {}
     for net, width, length, height, gate_length, y in diodes:
         x = 140.5
         place(cell, device(ly, "nmos", w=width, l=length, ng="1"), x, y)
@@ -247,18 +247,18 @@ def draw_bias(ly):
         rect(cell, ly, "GatPoly", x + 0.34, y + height + 0.1, x + 0.34 + gate_length, y + height + 0.75)
         place(cell, diode_via, x + 0.34 + gate_length / 2, y + height + 0.5)
         rect(cell, ly, "Metal1", drain_x, y + height - 0.3, drain_x + 0.16, y + height + 1.0)
-        diode_right[net] = (x + 0.24 + gate_length / 2, y + height + 0.42, y + height + 1.0)
+        bridge[net] = (x + 0.24 + gate_length / 2, y + height + 0.42, y + height + 1.0)
 
-    left, y1, y2 = diode_right["vbn"]
+    left, y1, y2 = bridge["vbn"]
     rect(cell, ly, "Metal1", left, y1, 144.95, y2)
     place(cell, stack_via, 144.6, 58.7)
-    bias_vwire(cell, ly, "Metal3", 150.0, 57.7, BIAS_PMOS_Y + BIAS_DRAIN_TRACKS["vbn"] + 0.15, 0.8)
+    vwire(cell, ly, "Metal3", 150.0, 57.7, BIAS_PMOS_Y + BIAS_DRAIN_TRACKS["vbn"] + 0.15, 0.8)
 
-    left, y1, y2 = diode_right["vcas"]
+    left, y1, y2 = bridge["vcas"]
     vcas_x = 144.2
     rect(cell, ly, "Metal1", left, y1, vcas_x + 0.35, y2)
     place(cell, via(ly, "Metal1", "Metal4", 2, 2), vcas_x, (y1 + y2) / 2)
-    bias_vwire(cell, ly, "Metal4", vcas_x, (y1 + y2) / 2 - 0.35, BIAS_PMOS_Y + BIAS_DRAIN_TRACKS["vcas"] + 0.15, 0.7)
+    vwire(cell, ly, "Metal4", vcas_x, (y1 + y2) / 2 - 0.35, BIAS_PMOS_Y + BIAS_DRAIN_TRACKS["vcas"] + 0.15, 0.7)
 
     # PMOS mirror row
     pmos = device(ly, "pmos", w="24u", l="3u", ng="1")
@@ -297,20 +297,20 @@ def draw_bias(ly):
 
     for tracks, ends in ((drain_track, drain_ends), (gate_track, gate_ends)):
         for net, y in tracks.items():
-            bias_hwire(cell, ly, "Metal2", min(ends[net]) - 0.145, max(ends[net]) + 0.145, y, 0.3)
+            hwire(cell, ly, "Metal2", min(ends[net]) - 0.145, max(ends[net]) + 0.145, y, 0.3)
             place(cell, track_via, ends[net][0], y)
     place(cell, via(ly, "Metal2", "Metal4"), vcas_x, drain_track["vcas"])
     rect(cell, ly, "Metal3", vcas_x - 0.2, drain_track["vcas"] - 0.2, vcas_x + 0.2, drain_track["vcas"] + 0.2)
 
     # pbase and pcode down to the switch drains
-    bias_vwire(cell, ly, "Metal3", 135.0, always_on_y + 2.9, py + 25.45, 0.6)
-    bias_vwire(cell, ly, "Metal3", 136.0, BIAS_SWITCH_Y + 2.9, py + 26.15, 0.6)
+    vwire(cell, ly, "Metal3", 135.0, always_on_y + 2.9, py + 25.45, 0.6)
+    vwire(cell, ly, "Metal3", 136.0, BIAS_SWITCH_Y + 2.9, py + 26.15, 0.6)
 
     for index in range(0, len(BIAS_PMOS_ROW), 2):
         place(cell, stack_via, BIAS_PMOS_X + BIAS_PMOS_PITCH * index + 1.84, py + 27.5)
 
     # rep node: hub and the cap's top plate
-    bias_vwire(cell, ly, "Metal3", REP_HUB_X, 60.5, drain_track["rep"] + 0.15, 1.0)
+    vwire(cell, ly, "Metal3", REP_HUB_X, 60.5, drain_track["rep"] + 0.15, 1.0)
     place(cell, device(ly, "cmim", w="50u", l="50u"), REP_CAP_X, REP_CAP_Y)
     rect(cell, ly, "TopMetal1", REP_HUB_X - 2.0, 56.0, REP_HUB_X + 2.0, 62.5)
     place(cell, via(ly, "Metal3", "TopMetal1", 2, 2), REP_HUB_X, 61.0)

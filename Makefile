@@ -37,7 +37,7 @@ layout:
 
 # the datasheet's picture of the core
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png --width 900
 
 # the extracted core that make trim simulates, as signoff does
 extract: layout

@@ -1,5 +1,5 @@
 """Input stage region: Cb, M1 and M2 with their dummies, the replica stack, R_iso and the cascode gate cap."""
-from draw import (PITCH, device, device_width, finger_x, nofill, place, rect, strip_x, top_vias, via,
+from draw import (device, device_width, finger_x, nofill, place, rect, strip_x, top_vias, via,
                   vwire)
 
 AMP_WIDTH = 129.0

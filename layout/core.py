@@ -2,7 +2,7 @@
 import argparse
 import os
 
-from draw import extent, label, layer, nofill, place, pya, rect, um, via
+from draw import PITCH, device_width, extent, finger_x, label, layer, nofill, place, pya, rect, um, via
 import amp
 import bank
 import bias
@@ -102,9 +102,9 @@ CUT = {"Cont": 15.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia
 
 def gate_feed(ly, amp_cell, fingers):
     """M1's gate feed in ohm, from the Cb plates' centres to the fingers' contacts; the fingers' own poly apart."""
-    m1_left = amp.finger_x(amp.M1_X, 1) - 0.15
-    m1_right = amp.finger_x(amp.M1_X, amp.M1_FINGERS - 2) + 0.15
-    m1_width = amp.device_width(amp.M1_FINGERS)
+    m1_left = finger_x(amp.M1_X, 1) - 0.15
+    m1_right = finger_x(amp.M1_X, amp.M1_FINGERS - 2) + 0.15
+    m1_width = device_width(amp.M1_FINGERS)
     strap_box = pya.Box(um(m1_left), um(amp.ROW + 4.0), um(m1_right), um(amp.ROW + amp.GATE_STRAP[1]))
 
     # Half the current comes from the upper plate across the link and half of each
@@ -125,7 +125,7 @@ def gate_feed(ly, amp_cell, fingers):
     strap = (m1_right - m1_left) / (amp.GATE_STRAP[1] - amp.GATE_STRAP[0]) * stack_sheet / 3
 
     # poly from the active edge through the endcap to the bar's contacts, every finger in parallel
-    poly = (0.07 / 0.13 + 0.20 / amp.PITCH) * SHEET["GatPoly"] / fingers
+    poly = (0.07 / 0.13 + 0.20 / PITCH) * SHEET["GatPoly"] / fingers
     finger = 4.0 / 0.13 * SHEET["GatPoly"] / 3 / fingers
     return link + drop + cuts + strap + poly, finger
 

@@ -8,14 +8,14 @@ cwind p n {cw}
 .ends coil
 
 * degeneration coil under M1's source
-* The core's source strap (TopMetal1, 15.0 um long and 31.92 um wide, as layout/core.py
-* prints it) adds 3.4 pH by Grover's formula for a flat strap. Extraction gives no inductance.
+* The core's source strap (14.9 um long and 17.64 um wide, as layout/core.py prints it)
+* adds 4.1 pH as a flat strip. Extraction gives no inductance.
 .subckt coil_ls p n
-lstrap p strap 0.0034n
+lstrap p strap 0.0041n
 x1 strap n coil l=1.5n q=10 cw=5f
 .ends coil_ls
 
 * tank coil from the tank to the tank supply node
 .subckt coil_load p n
-x1 p n coil l=1.05n q=10 cw=30f
+x1 p n coil l=1.2n q=10 cw=30f
 .ends coil_load

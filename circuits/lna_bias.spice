@@ -119,6 +119,6 @@ xmcas vcas vcas gnd gnd sg13_lv_nmos w=1u l=2u ng=1    $ 0.78 V at 25 uA, typica
 xccas vcas gnd cap_cmim w=36u l=36u    $ 1.95 pF, RF ground for M2's gate
 
 * M4 bias
-xvbn1 vbn vbn gnd gnd sg13_lv_nmos w=2u l=1u ng=1    $ one of the 40 M4 fingers at 25 uA, so M4 sinks 1 mA
+xvbn1 vbn vbn gnd gnd sg13_lv_nmos w=2u l=1u ng=1    $ one of the 48 M4 fingers at 25 uA, so M4 sinks 1.2 mA
 xcvbn vbn gnd cap_cmim w=36u l=36u    $ 1.95 pF, shorts the mirror's noise before it reaches M4's gate
 .ends lna_bias

@@ -205,10 +205,10 @@ The first re-ranged copy kept the 3 nH load and cut only the currents (M1 at
 tank code 4 ran from 21.0 to 25.0 dB over the DAC, so the procedure would still
 have stopped at code 0. A 1.5 nH load with the bank scaled two times gave 17.2
 to 21.1 dB at typical and 13.9 to 18.4 dB at slow_hot, but the trimmed gain at
-1.08 V and 85 C still reached 16.2 dB at code 0 on the slow die. The load is now
-1.05 nH, with the bank's units, switches and fixed plate scaled 2.9 times for the
-same fractional range, and every die lands between codes 3 and 6 at 1.08 V and
-85 C on the schematics. These runs were on copies of the schematics with 50 fF
+1.08 V and 85 C still reached 16.2 dB at code 0 on the slow die. A 1.05 nH load,
+with the bank's units, switches and fixed plate scaled 2.9 times for the same
+fractional range, put every die between codes 3 and 6 at 1.08 V and 85 C on the
+schematics. These runs were on copies of the schematics with 50 fF
 on the gate, 15 fF on the cascode node and 26 fF on the tank standing in for the
 core's wiring.
 
@@ -219,8 +219,8 @@ With the gain cut after M1, the NF at slow_hot and code 7 was 3.3 dB, and
 .noise put 18 % of the added noise in the vbn diode and the PMOS units that
 feed it, which reach OUT through M4's gate. A 1.95 pF cmim on vbn shorts that
 noise at 2.45 GHz, and M4 and the vbn diode at L = 1 um lower the sink's own gm.
-The NF there fell to 2.5 dB. The follower and its sink still add about a fifth
-of F - 1 at slow_hot, because the follower runs at 1 mA.
+The NF there fell to 2.5 dB. The follower and its sink still added about a fifth
+of F - 1 at slow_hot with the follower at 1 mA.
 
 Re-range: NF at the bottom of a wider DAC
 -----------------------------------------
@@ -258,3 +258,20 @@ Re-range: a narrower cascode
 A cascode of 16 fingers under M1's 32, to cut the capacitance on the cascode
 node, lowered the gain by 0.3 to 0.6 dB and raised NF by 0.1 to 0.2 dB at
 typical and slow_hot. M2 stays at M1's width.
+
+Re-range on the extracted core
+------------------------------
+
+The first extraction of the redrawn core read about 1 dB less gain than the
+schematics with estimated wiring, mostly from 45 fF of wiring on the cascode
+node, and the NF at bias code 0 and slow_hot was 3.65 dB, over the 3.5 dB that
+every code must meet. The trim's hot card would have chosen codes 8 to 12, and
+the untrimmed gain at tank code 4 was 15.07 dB at slow_hot against the locked
+15 dB. By .noise at that point, F - 1 was 0.30 from the tank, 0.20 from the
+follower, 0.19 from Lg, 0.18 from the cascode, 0.14 from M1 and 0.12 from the
+sink. The load coil went to 1.2 nH with the same bank (its step grows to 36 to
+52 MHz) and the fixed plate to 2.1 pF, and the follower to 1.2 mA. With the
+extracted core that gave 3.30 dB at code 0 and slow_hot, 16.3 dB untrimmed at
+slow_hot and fast_cold, codes 2 to 4 on the hot cards, and 3.2 mW at typical
+near the chosen code. The cascode node's wiring is the next place to win noise,
+in a later drawing.

@@ -96,6 +96,7 @@ X1 tank xamp_vcas xamp_cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
 X2 xbias_riso_c gate gnd rppd w=0.5u l=44u
 X3 xbias_drep xbias_rep xbias_srep gnd sg13_lv_nmos w=4u l=0.13u ng=1
 X4 xbank_xunit0_bottom t0 vdd vdd sg13_lv_pmos w=264u l=0.13u ng=24
+Rfloat0 net_3_2_21_4 0 1e15
 .ends lna_core
 """
 
@@ -104,7 +105,7 @@ X4 xbank_xunit0_bottom t0 vdd vdd sg13_lv_pmos w=264u l=0.13u ng=24
     ("rlg", "lg"), ("r.xdut.rgate", "gate_resistance"), ("r.xdut.xls.x1.rloss", "ls"),
     ("n.xdut.xcore.x0.nsg13_lv_nmos", "m1"), ("n.xdut.xcore.x1.nsg13_lv_nmos", "cascode"),
     ("n.xdut.xcore.x2.nr1", "r_iso"), ("n.xdut.xcore.x3.nsg13_lv_nmos", "bias"),
-    ("n.xdut.xcore.x4.nsg13_lv_pmos", "tank"), ("r.xdut.xload.x1.rloss", "tank"),
+    ("n.xdut.xcore.x4.nsg13_lv_pmos", "tank"), ("r.xdut.xcore.rfloat0", "bias"), ("r.xdut.xload.x1.rloss", "tank"),
     ("n.xdut.xbuffer.xm3.nsg13_lv_nmos", "follower"), ("n.xdut.xbuffer.xm4.nsg13_lv_nmos", "sink"),
     ("n.xdut.xcore.xamp.xm1.nsg13_lv_nmos", "m1"), ("n.xdut.xcore.xbias.xriso2.nr1", "r_iso"),
     ("n.xdut.xcore.xamp.xm2.nsg13_lv_nmos", "cascode"), ("n.xdut.xcore.xbank.xunit0.xswitch.nsg13_lv_pmos", "tank"),

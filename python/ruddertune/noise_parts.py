@@ -65,14 +65,21 @@ def shares(noise: rf.Plot, gain: rf.Plot, frequency: float = rf.CARRIER, source_
 # blocks of the macro
 
 def core_devices(netlist: str) -> dict[str, tuple[str, list[str]]]:
-    """Instances of the lna_core subcircuit: name -> (model, nets)."""
+    """Instances and resistors of the lna_core subcircuit: name -> (model, nets).
+
+    Extraction ties each rppd body's floating node off with a 1e15 ohm resistor,
+    which counts as a resistor of its own.
+    """
     found = re.search(r"^\.subckt\s+lna_core\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
         raise rf.MeasurementError("the netlist holds no lna_core subcircuit")
     devices = {}
     for line in found.group(0).splitlines()[1:]:
         words = line.split()
-        if not words or not words[0][0] in "xX":
+        if not words or words[0][0] not in "xXrR":
+            continue
+        if words[0][0] in "rR":
+            devices[words[0].lower()] = ("resistor", [net.lower() for net in words[1:3]])
             continue
         fields = [word for word in words[1:] if "=" not in word]
         devices[words[0].lower()] = (fields[-1].lower(), [net.lower() for net in fields[:-1]])

@@ -3,8 +3,9 @@
 .include benches/board.spice
 .param tank_code=4 bias_code=15
 
-* A cubic with IIP3 near -12 dBm (P1dB near -22 dBm) compresses 0.2 dB at -28 dBm and only 0.015 dB at -40 dBm.
-.param low_dbm=-40 high_dbm=-28
+* At the re-ranged current the gain stays flat within 0.01 dB up to -25 dBm and falls
+* 0.2 dB at -20 dBm and 1.1 dB at -15 dBm, so the upper level sits where it compresses.
+.param low_dbm=-30 high_dbm=-18
 .csparam low_dbm = {low_dbm}
 .csparam high_dbm = {high_dbm}
 

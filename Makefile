@@ -62,7 +62,9 @@ plots: venv model layout-png
 	rm -rf build/plots
 	signoff sim $(CONFIG) ac --corner typical --at tank_code=$(shell seq -s, 0 7) --samples 0 --out build/plots/tank_codes
 	signoff sim $(CONFIG) ac noise --corner typical --at bias_code=$(shell seq -s, 0 15) --samples 0 --out build/plots/bias_codes
-	signoff sim $(CONFIG) ac trim --corner $(PLOT_CORNERS) --samples 0 -j 4 --out build/plots/corners
+	# sim exits non-zero when a row misses anywhere it ran; the plots need only the runs, which the next step reads
+	signoff sim $(CONFIG) ac trim --corner $(PLOT_CORNERS) --samples 0 -j 4 --out build/plots/corners \
+		|| echo "signoff sim exited with $$?: see build/plots/corners/spec/table.md"
 	$(PYTHON) -m ruddertune.plots build/plots build/linearity doc
 
 # S11 and NF over every bias code at the trim's tank code for each corner, on the extracted core, recorded under doc/records
@@ -70,7 +72,7 @@ SWEEP_CODES := $(shell seq -s, 0 15)
 bias-sweep: venv model layout
 	mkdir -p doc/records
 	echo "# Made by make bias-sweep: S11 and NF at every bias code (lna_core extracted)" > doc/records/bias_sweep.txt
-	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=5 --at bias_code=$(SWEEP_CODES) \
+	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=6 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/slow_hot >> doc/records/bias_sweep.txt
 	signoff sim $(CONFIG) sparam noise --corner fast_cold --at tank_code=1 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt

@@ -3,7 +3,7 @@
 .param rf=0
 vd d 0 0.6
 vg g 0 dc 0.55 ac 1
-xm1 d g 0 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode={rf}
+xm1 d g 0 0 sg13_lv_nmos w=128u l=0.13u ng=32 rfmode={rf}
 
 .control
 foreach mode 0 1

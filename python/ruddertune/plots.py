@@ -146,9 +146,9 @@ def two_tone(folder: Path, target: Path, corner: str = "typical") -> None:
     products = [points[0] + results["im3_at_low_dbc"], points[1] + results["im3_at_high_dbc"]]
     axes.plot(points, products, "s", color="C1", label="third-order product, transistors")
     axes.axvline(p1db, color="grey", linestyle="--", linewidth=0.8)
-    axes.annotate(f"model IIP3 {iip3:.1f} dBm", (iip3, iip3), xytext=(-45, 0), fontsize=8,
+    axes.annotate(f"model IIP3 {iip3:.1f} dBm", (iip3, iip3), xytext=(-40, -15), fontsize=8,
                   arrowprops={"arrowstyle": "->"})
-    axes.set_ylim(-120, 0)
+    axes.set_ylim(-140, 0)
     axes.set_xlabel("available power per tone (dBm)")
     axes.set_ylabel("output referred to the input (dBm)")
     axes.set_title(f"{corner}, codes as trimmed; dashed: model P1dB", fontsize=9)
@@ -167,7 +167,7 @@ def main(argv: list[str]) -> int:
         gain_noise_bias_codes(runs / "bias_codes" / "spec", output / "bias_codes.png")
         peak_spread(runs / "corners" / "spec", output / "fpeak_corners.png")
         model_against_transistors(runs / "corners" / "spec", output / "model_against_transistors.png")
-        two_tone(two_tones, output / "two_tone.png")
+        two_tone(two_tones, output / "two_tone.png", "slow_hot")
     except (ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

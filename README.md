@@ -1,67 +1,91 @@
 # ruddertune
 
-ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, and the macro holds no logic. The trim procedure in `python/ruddertune/trim.py` picks the tank code whose gain peak lies nearest 2.45 GHz, then the lowest bias code with 1 dB of gain over the specification's 15 dB. Codes are chosen once per die at 1.2 V and 27 C and held over supply and temperature.
+ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, and the macro holds no logic. After trim the macro gives 16 to 17.5 dB of voltage gain with an NF of 2.1 to 3.1 dB from about 3.2 mW at the typical corner, and its input intercept lies near -6 dBm, well inside what a Bluetooth LE receiver needs of its LNA.
 
-Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim. The core, which holds the input and cascode devices with Cb, the bias mirror with its DAC and the cap bank, is drawn by layout/core.py and extracted, and every figure after trim comes from ngspice on the extracted core. The buffer, the supply filter and the tank decoupling are still schematics with estimated wire loads. The trim chooses its codes on a Verilog-A model of the macro, fitted at each corner from block benches on the extracted core, and every row is then measured on the transistors at the model's codes. doc/datasheet.md is the datasheet: block diagram, pins, application circuit, electrical table, trim procedure, model and layout.
+The trim procedure in `python/ruddertune/trim.py` runs on a Verilog-A model of the macro. It picks the tank code whose gain peak lies nearest 2.45 GHz on a model card fitted at 1.2 V and 27 C, then the lowest bias code whose gain reaches the specification's 15 dB plus 1 dB on a second card fitted at 1.08 V and 85 C, where the die's gain is lowest. Codes are chosen once per die and held over supply and temperature. Every row is then measured on the transistors at the model's codes.
+
+Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim. The core, which holds the input and cascode devices with Cb, the bias with its DAC and the cap bank, is drawn by the scripts under layout/ and extracted, and every figure after trim comes from ngspice on the extracted core. The buffer, the supply filter and the tank decoupling are still schematics with estimated wire loads. doc/datasheet.md is the datasheet: block diagram, pins, application circuit, electrical table, trim procedure, model and layout.
+
+```
+            off-chip      |                            ruddertune macro
+ 50R source --- Lg ------ RFIN --rgate--Cb--+-- M1 gate     VDD --+-- load coil 1.2 nH --+-- tank --> M3 follower --> OUT --> mixer 150 fF
+             14.7 nH      |                 |                     |    (Q = 10)          |                 |
+             (Q = 30)     |      R_iso 90 kohm (rppd)             +-- decap 57 pF        +-- bank T[2:0]   M4 sink (vbn)
+ IREF 100 uA -------------------- replica stack + DAC B[3:0]      |                          (to VDD)
+                          |       vcas diode --> M2 gate          +-- rsil 200 ohm, 10 pF -- VDDF --> bias mirrors
+                          |       M1 source -- Ls 1.5 nH (Q = 10) -- GND
+                          |       M1 drain -- M2 cascode -- tank
+```
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| Input stage | circuits/lna_amp.spice | Cb in five 1 pF plates, M1 (60 fingers of 4 um) with end dummies, M2 cascode (40 fingers of 4 um) with its gate on VDDF |
-| Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors, two-finger replica of M1 (ratio 30), 23 kohm R_iso, vbn diode for the buffer's sink |
-| Tuning bank | circuits/lna_bank.spice | 0.70 pF fixed plate and seven 80 fF switched units (weights 1, 2, 4), PMOS switches on the tank supply node |
-| Buffer | circuits/lna_buffer.spice | M3 follower (24 fingers of 4 um), M4 sink at 2.5 mA |
-| Supply filter | circuits/lna_filter.spice | 200 ohm rsil and 10 pF cmim feeding the bias and the cascode gate |
+| Input stage | circuits/lna_amp.spice | Cb in two 1 pF plates, M1 (32 fingers of 4 um) with end dummies, M2 cascode (32 fingers of 4 um) with end dummies and its gate on vcas |
+| Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors, a replica stack of two M1 and two M2 fingers (ratio 16) with a 50 ohm rsil in its source, 90 kohm R_iso in four rppd segments, the vcas diode, the vbn diode, each node decoupled by cmim |
+| Tuning bank | circuits/lna_bank.spice | 2.1 pF fixed plate and seven 0.23 pF switched units (weights 1, 2, 4), PMOS switches on the tank supply node |
+| Buffer | circuits/lna_buffer.spice | M3 follower (12 fingers of 4 um), M4 sink at 1.2 mA (L = 1 um) |
+| Supply filter | circuits/lna_filter.spice | 200 ohm rsil and 10 pF cmim feeding the bias mirrors |
 | Tank decoupling | circuits/lna_decap.spice | 57 pF in twelve cmim plates |
-| Core | circuits/lna_core.spice | the input stage, the bias and the bank with the wiring between them; drawn by layout/core.py |
-| Top level | circuits/ruddertune.spice | the core, the buffer, the filter, the decoupling, the lumped coils of circuits/coils.spice and estimated wire loads outside the core |
-| Model | model/ruddertune.va | small-signal Verilog-A model of the macro with both codes as instance parameters, compiled by OpenVAF in the build; python/ruddertune/fit.py fits its card from benches/fit_*.sp |
+| Core | circuits/lna_core.spice | the input stage, the bias and the bank with the wiring between them; drawn by layout/core.py with layout/amp.py, bias.py and bank.py |
+| Top level | circuits/ruddertune.spice | the core, M1's drawn gate resistance in series with RFIN, the buffer, the filter, the decoupling, the lumped coils of circuits/coils.spice and estimated wire loads outside the core |
+| Model | model/ruddertune.va | Verilog-A model of the macro with both codes as instance parameters and a third-order stage term, compiled by OpenVAF in the build; python/ruddertune/fit.py fits its card from benches/fit_*.sp and benches/compression.sp |
+
+M1 draws 16 times the replica's current, 3.125 (16 + B) uA, so 0.8 mA at bias code 0 and 1.55 mA at code 15. The nominal codes, for a die that has not been trimmed, are T = 4 and B = 15.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 93c3aaf with an empty HOME, which ran `make check` (pytest, `make rules`, and `signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 8 min 38 s on 8 cores. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that layout/core.py drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench, which chose the codes on the model card fitted at 1.2 V and 27 C on each corner's process and then measured the transistors at those codes. The model rows compare the card fitted at the corner's own supply and temperature with the transistors at the same codes.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a362e36 with an empty HOME, which ran `make check` (pytest, `make rules`, and `signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 16 min 22 s on 8 cores. Both configurations ended in SIGNOFF PASS. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that the layout scripts drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench, which chose the tank code on the model card fitted at 1.2 V and 27 C and the bias code on the card fitted at 1.08 V and 85 C, each on the corner's process, and then measured the transistors at those codes at the corner's own supply and temperature. The model rows compare the card fitted at the corner's own supply and temperature with the transistors at the same codes.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| Tank and bias codes chosen | | 3, 0 | 5, 0 | 5, 0 | 1, 0 | extracted core |
-| Voltage gain at 2.45 GHz (dB) | at least 15 | 26.91 | 26.23 | 27.10 | 27.75 | extracted core |
-| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 26.90 | 26.22 | 27.09 | 27.75 | extracted core |
-| Voltage gain over 10 mismatch samples, worst (dB) | at least 15 | 26.74 | | | | extracted core |
-| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 1.09 | 1.37 | 0.95 | 0.87 | extracted core |
-| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -18.4 | -16.5 | -17.1 | -17.7 | extracted core |
-| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 13.9 | 10.7 | 4.4 | 5.0 | extracted core |
-| Supply rejection at 2.45 GHz (dB) | at least 20 | 49.0 | 48.7 | 49.4 | 48.4 | extracted core |
-| Least mu, 0.1 to 10 GHz | above 1 | 2.50 | 2.49 | 2.49 | 2.45 | extracted core |
-| Supply power at 1.2 V, 27 C (mW) | at most 11 at typical | 7.43 | | | | extracted core |
-| Model against transistors, gain at 2.45 GHz (dB) | at most 1 | 0.001 | 0.006 | 0.005 | 0.004 | model and extracted core |
-| Peak-gain frequency untrimmed, nominal codes (MHz) | reported | 2478 | 2395 | 2400 | 2573 | extracted core |
-| Untrimmed transient gain, nominal codes (dB) | at least 15 | 27.01 | | | | extracted core |
+| Tank and bias codes chosen | bias code 1 to 14 (project) | 4, 4 | 6, 2 | 6, 2 | 1, 4 | model |
+| Voltage gain at 2.45 GHz (dB) | at least 15 | 16.96 | 16.14 | 16.92 | 17.44 | extracted core |
+| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 16.96 | 16.13 | 16.92 | 17.43 | extracted core |
+| Voltage gain over 10 mismatch samples (dB) | at least 15 | 16.85 to 17.02 | | | | extracted core |
+| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 2.49 | 3.11 | 2.21 | 2.08 | extracted core |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -18.1 | -19.0 | -17.4 | -16.4 | extracted core |
+| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 20.8 | 18.7 | 22.1 | 7.5 | extracted core |
+| Supply rejection at 2.45 GHz (dB) | at least 20 | 39.4 | 39.6 | 40.2 | 39.2 | extracted core |
+| Least mu, 0.1 to 10 GHz | above 1 | 2.07 | 1.92 | 2.05 | 2.22 | extracted core |
+| Supply power (mW) | at most 11 at typical; project row 3.5 | 3.19 | 2.56 | 2.51 | 3.76 | extracted core |
+| Input IIP3 of the fitted cubic (dBm) | at least -20 (project) | -5.2 | -5.4 | -9.5 | -7.4 | model |
+| Input P1dB (dBm) | stretch -30 (project) | -14.8 | -15.0 | -19.1 | -17.1 | model |
+| Model against transistors, gain at 2.45 GHz (dB) | at most 1 | 0.087 | 0.078 | 0.089 | 0.095 | model and extracted core |
+| Peak-gain frequency untrimmed, T = 4, B = 15 (MHz) | reported | 2470 | 2371 | 2374 | 2585 | extracted core |
+| Untrimmed transient gain, T = 4, B = 15 (dB) | at least 15 | 18.57 |  |  |  | extracted core |
 
-The noise figures use the kit's ordinary MOS model (rfmode = 0). `make noise-rf` on the schematics gives 1.17 dB at typical and 1.49 dB at slow_hot with it, and 3.45 and 4.00 dB with the kit's RF model (rfmode = 1) on M1 and M2, whose fixed 40 ohm gate resistance a device does not scale with M1's 60 strapped fingers (doc/records/noise_rfmode.txt; doc/design_review.rst, case L3).
+The noise figures use the kit's ordinary MOS model (rfmode = 0), with M1's drawn gate resistance (3.31 ohm, printed by the layout bench) in series with RFIN. `make noise-rf` on the schematics at the nominal codes gives 2.15 dB at typical and 2.68 dB at slow_hot with it, and 3.77 and 4.42 dB with the kit's RF model (rfmode = 1) on M1 and M2, whose fixed 42 ohm gate resistance a device does not scale with M1's 32 strapped fingers (doc/records/noise_rfmode.txt).
 
-The project's own rows hold every bias code, not only the one the trim picks, and the core on its own:
+The project's own rows hold every bias code, the DAC, the core on its own and the drawing:
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| DAC error over the 16 codes, bias bench (%) | at most 3 | 1.11 | 0.36 | 0.99 | 2.11 | extracted core |
-| DAC error over 10 mismatch samples, worst (%) | at most 3 | 2.07 | | | | extracted core |
-| Smallest DAC step, share of one ideal step (%) | at least 50 | 96.2 | 98.8 | 101.0 | 93.2 | extracted core |
-| Smallest DAC step over 10 mismatch samples (%) | at least 50 | 88.9 | | | | extracted core |
-| Voltage gain at bias code 15 (dB) | at least 15 | 28.57 | 27.83 | 28.67 | 29.24 | extracted core |
-| Noise figure at bias code 15 (dB) | at most 3.5 | 0.87 | 1.11 | 0.77 | 0.70 | extracted core |
-| Worst S11 at bias code 15 (dB) | at most -8 | -18.4 | -18.3 | -18.4 | -18.0 | extracted core |
-| Least mu at bias code 15 | above 1 | 2.50 | 2.48 | 2.48 | 2.46 | extracted core |
+| DAC error over the 16 codes, bias bench (%) | at most 3 | 1.22 | 1.00 | 0.45 | 0.82 | extracted core |
+| DAC error over 10 mismatch samples, worst (%) | at most 3 | 2.96 | | | | extracted core |
+| Smallest DAC step, share of one ideal step (%) | at least 50 | 94.3 | 93.3 | 96.2 | 96.5 | extracted core |
+| Smallest DAC step over 10 mismatch samples (%) | at least 50 | 89.3 | | | | extracted core |
+| Voltage gain at bias code 0 (dB) | reported | 15.98 | 15.57 | 16.39 | 16.52 | extracted core |
+| Noise figure at bias code 0 (dB) | at most 3.5 | 2.77 | 3.30 | 2.35 | 2.31 | extracted core |
+| Worst S11 at bias code 0 (dB) | at most -8 | -19.7 | -18.3 | -17.8 | -17.2 | extracted core |
+| Least mu at bias code 0 | above 1 | 2.08 | 1.92 | 2.05 | 2.22 | extracted core |
+| Voltage gain at bias code 15 (dB) | at least 15 | 18.57 | 18.28 | 18.77 | 18.91 | extracted core |
+| Noise figure at bias code 15 (dB) | at most 3.5 | 2.08 | 2.47 | 1.79 | 1.77 | extracted core |
+| Worst S11 at bias code 15 (dB) | at most -8 | -16.4 | -17.7 | -16.7 | -15.6 | extracted core |
+| Least mu at bias code 15 | above 1 | 2.07 | 1.92 | 2.05 | 2.22 | extracted core |
 | Move of OUT's bias and supply current with port 2 on (%) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | extracted core |
-| Model against transistors, peak-gain frequency (MHz) | at most 10 | 2.0 | 1.4 | 1.3 | 2.2 | model and extracted core |
-| Model against transistors, gain at bias code 15 (dB) | at most 1 | 0.005 | 0.015 | 0.001 | 0.009 | model and extracted core |
-| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.70 | 0.83 | 0.81 | 0.58 | extracted core |
-| Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 20.98 | 19.37 | 20.28 | 20.00 | extracted core |
-| M1's gate feed (ohm) | at most 2 | 0.83 | | | | the drawing, layout/core.py |
+| Model against transistors, peak-gain frequency (MHz) | at most 10 | 0.7 | 1.3 | 1.8 | 0.2 | model and extracted core |
+| Model against transistors, gain at bias code 15 (dB) | at most 1 | 0.004 | 0.001 | 0.005 | 0.001 | model and extracted core |
+| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.98 | 1.19 | 1.17 | 0.81 | extracted core |
+| Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 18.57 | 16.34 | 17.00 | 16.42 | extracted core |
+| M1's gate feed (ohm) | at most 2 | 1.07 | | | | the drawing, layout/core.py |
+| Cascode band per mA of M1's largest current (um/mA) | at least 1 | 1.40 | | | | the drawing, layout/core.py |
 
-Both configurations end in SIGNOFF PASS. In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, core_gain and gate_feed are met, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. The core's area is 47020 um2. In signoff/ruddertune.toml all 23 rows are met, and both circuit faults are caught: the buffer's ports swapped at the top level (function_typical reads 5.97 dB) and the follower typed ten times wide, which the fit carries into the model's tank (fpeak reads 183 to 261 MHz after trim at the four corners). Both configurations passed their lock comparison.
+In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 55963 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and both circuit faults are caught: the buffer's ports swapped at the top level, and the sink typed ten times wide, which the fit carries into the model's supply current and gain. Both configurations passed their lock comparison. In that run the faults check took 365 s, because the sink fault was then aimed at the power row and reran the trim; it now aims at function_typical, whose short tran deck catches it.
 
-`make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.20 um on Metal3 and 1.00 um on Metal5. No Metal1, Metal2 or Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound.
+`make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.00 um on Metal5. No Metal1 to Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound. The layout bench printed 25.7 fF of wiring on the extracted gate net (92 fF in the first drawing).
+
+The transistors' own two-tone IIP3 at the trim's codes (`make linearity` at commit ec1e7a3, doc/records/linearity.txt) is -6.19 dBm at slow_hot, -7.96 dBm at slow_cold and -5.99 dBm at fast_cold, within 1.5 dB of the model's; at typical the reading failed its slope check. The datasheet gives the linearity, NF's contributions by block and the trim example from the `make plots` run of the same commit.
 
 ## Set-up
 
@@ -70,7 +94,7 @@ The project needs ngspice 45, OpenVAF with GNU `ld` (Debian's binutils) for the 
 Two commands set up and run everything on a fresh clone:
 
 ```
-make trim     # compiles the model, draws and extracts the core, then the trim at the typical corner: the codes, and the model's and the transistors' figures side by side
+make trim     # compiles the model, draws and extracts the core, then the trim at the typical corner: the codes, the card that chose each, and the model's and the transistors' figures side by side
 make check    # draws the core, pytest, make rules, then signoff run on every configuration in signoff/, whole
 ```
 
@@ -78,7 +102,7 @@ make check    # draws the core, pytest, make rules, then signoff run on every co
 
 ## Layout
 
-layout/core.py draws lna_core from the kit's SG13_dev PCells into build/layout/lna_core.gds (`make layout`), one region function for each block with the placement and wiring written out. The GDS is never committed; doc/lna_core_layout.png is drawn from it by layout/picture.py (`make layout-png`). layout/rules.py (`make rules`) measures LU.b and the wide-line spaces on the GDS as figures of record, while the kit's DRC, LVS and extraction inside `signoff run signoff/lna_core.toml` stay the gate. The datasheet describes the floorplan and the figures that the script prints from the drawing.
+layout/core.py draws lna_core from the kit's SG13_dev PCells into build/layout/lna_core.gds (`make layout`). Each block's region is drawn by a file of its own (layout/amp.py, bias.py and bank.py, with shared helpers in layout/draw.py), and core.py places the regions, wires them and prints the figures of the drawing. The GDS is never committed; doc/lna_core_layout.png is drawn from it by layout/picture.py (`make layout-png`). layout/rules.py (`make rules`) measures LU.b and the wide-line spaces on the GDS as figures of record, while the kit's DRC, LVS and extraction inside `signoff run signoff/lna_core.toml` stay the gate. The datasheet describes the floorplan.
 
 ## Benches
 
@@ -90,11 +114,14 @@ The bench board (benches/board.spice) gives the 50 ohm source as an ngspice port
 | tran | gain_db of a 2.45 GHz tone from the operating point, the gate bias it started from, idle power |
 | startup | settle_us: a 100 ns supply and IREF ramp to the gate bias within 1 % |
 | noise, sparam, supply, stability, power | nf_db, s11_db and s21_db, rejection_db, mu_min, power_mw |
-| trim | fits the model's two cards, chooses the codes on the model, then prints every figure after trim on the transistors (also at bias codes 0 and 15), the model's figures at the same codes and its errors |
+| noise_parts | every device's noise at OUT, which the trim bench groups into each block's share of F - 1 (nf_part_*) |
+| compression | the gain of one 2.45 GHz tone at -30 and -18 dBm, from which the trim bench fits the model's gm3 |
+| trim | fits the model's cards, chooses the codes on them, then prints every figure after trim on the transistors (also at bias codes 0 and 15), the model's figures at the same codes, its errors, IIP3 and P1dB on the model and NF's contributions |
 | fit_input, fit_tank, fit_buffer | run by the trim bench: the input stage at bias codes 0, 8 and 15, the tank at every tank code and the buffer, read at the core's pins with lna_core whole and its real neighbours (benches/surroundings.spice) |
-| bias, bank | M1's current over all 16 bias codes and the DAC error, and the tank's peak at all 8 codes, both read at the core's pins with lna_core whole, its coils, decoupling and loads |
+| bias, bank | M1's current over all 16 bias codes and the DAC error, and the tank's peak at all 8 codes, both on benches/surroundings.spice |
 | core (signoff/lna_core.toml) | voltage gain at 2.45 GHz at the nominal codes, the core extracted and the other blocks as its loads |
-| layout, rules (signoff/lna_core.toml) | the gate feed and source strap from the drawing; the LU.b tie distance and the wide-line spaces from the GDS |
+| layout, rules (signoff/lna_core.toml) | the gate feed, the gate net's extracted wiring, the cascode band and the source strap from the drawing; the LU.b tie distance and the wide-line spaces from the GDS |
+| two_tone (benches/linearity.toml) | the transistors' IIP3 from tones at 2.44 and 2.46 GHz at -45 and -35 dBm, the third-order slope and the gate's DC drift |
 | m1_gate | M1 alone at the typical corner: the real part of its gate impedance at 2.45 GHz with the ordinary and the RF model |
 
 One bench at one corner:
@@ -103,21 +130,24 @@ One bench at one corner:
 make sim BENCH=ac CORNER=slow_hot
 ```
 
-That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the venv on the path, on the extracted core, and leaves the deck, the log and the raw files under build/signoff/. Once `make venv layout` has run, `signoff sim` works as well on its own; `--schematic` runs the schematics instead. Records made by other targets:
+That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the venv on the path, on the extracted core, and leaves the deck, the log and the raw files under build/signoff/. Once `make venv model layout` has run, `signoff sim` works as well on its own; `--schematic` runs the schematics instead. Records made by other targets:
 
 | Target | Record |
 |---|---|
 | `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (lna_core extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (lna_core extracted) |
-| `make linearity` | the transistors' two-tone IIP3 (2.44 and 2.46 GHz at -45 and -35 dBm per tone), third-order slope and the gate's DC drift at each corner's trim codes, beside the model's IIP3 and P1dB, failures too, doc/records/linearity.txt (lna_core extracted) |
+| `make linearity` | the transistors' two-tone IIP3 at the trim's codes at the four corners beside the model's IIP3 and P1dB, failures too, doc/records/linearity.txt (lna_core extracted; about 15 minutes) |
 | `make noise-rf` | NF with the kit's RF MOS model (rfmode = 1) on M1 and M2 beside the ordinary model, and M1's gate resistance, doc/records/noise_rfmode.txt (schematics) |
-| `make plots` | the datasheet's plots under doc/, from runs of the ac, noise and trim benches under build/plots (lna_core extracted) |
+| `make plots` | the datasheet's plots under doc/, from runs of the ac, noise and trim benches under build/plots and the runs of `make linearity` (lna_core extracted) |
 
 ## Open items
 
 signoff/pending lists what is not met or not built, and `.ci/run` prints it after every run:
 
-- crossings_dac: at the fast crossings of `make crossings` on the extracted core the DAC error reaches 10.5 % (fast MOS, 85 C, 1.08 V) and 15.9 % (fast MOS, wcs passives), 19.6 % over mismatch, against the project's 3 %; the sign-off corners meet it, and every other row is met at the four crossings. Three recorded attempts at a replica that follows M1's drain did not hold at every corner (doc/failures.rst, DAC error at the fast crossings);
+- crossings_dac: at the crossings of `make crossings` the nominal DAC error is now at most 1.87 %, but over mismatch 3 of 40 samples pass the project's 3 %, the worst 3.31 % at fast MOS, 85 C and 1.08 V. The sign-off corners meet both DAC rows. A larger replica stack would narrow the spread.
+- crossings_nf_b0: NF at bias code 0 reads 3.53 dB at the slow crossing with bcs passives, against the 3.5 dB that nf_b0 holds at the sign-off corners. Every locked row holds at the four crossings.
+- linearity_typical: at typical the transistors' two-tone reading fails its slope check (2.46 dB per dB), so IIP3 stands at three corners only (doc/records/linearity.txt).
 - rules_bench, a tool item: signoff takes a command bench's figures only from a bench that reads $SIGNOFF_NETLIST, so the LU.b and wide-line stretch rows of signoff/lna_core.toml print as not measured there; `make rules`, inside `make check`, runs layout/rules.py and prints them.
+- follower_width_fault, a listed miss: the follower typed ten times wide (tests/faults/follower_width.patch) is no longer caught, because the larger tank's bank still reaches 2.45 GHz with it. The circuit fault that moves the model is now the sink typed ten times wide (tests/faults/sink_width.patch).
 
-doc/design_review.rst holds the reviews of the plan, of the first landing and of the core and model plan, each case with the test or run that covers it, and doc/failures.rst the design failures met so far.
+doc/design_review.rst holds every review of the plan and of the landed designs, each case with the test or run that covers it, and doc/failures.rst the design failures met so far.

@@ -275,3 +275,17 @@ extracted core that gave 3.30 dB at code 0 and slow_hot, 16.3 dB untrimmed at
 slow_hot and fast_cold, codes 2 to 4 on the hot cards, and 3.2 mW at typical
 near the chosen code. The cascode node's wiring is the next place to win noise,
 in a later drawing.
+
+Model's gm3 from levels where the stage does not compress
+---------------------------------------------------------
+
+The compression bench first drove one tone at -40 and -28 dBm. At the
+re-ranged current the gain there moved by well under 0.01 dB and in the
+direction of expansion, so the fit gave a positive gm3 / gm of 0.33 per V^2 at
+typical, an IIP3 of +2.5 dBm and no 1 dB compression point at all (trim bench
+on the extracted core at tank code 4, bias code 4). A sweep of the tone showed
+the gain flat within 0.01 dB up to -25 dBm, 0.2 dB down at -20 dBm and 1.1 dB
+down at -15 dBm. The bench now drives -30 and -18 dBm, where the stage
+compresses. The model's IIP3 is then -5.2 to -9.5 dBm over the corners, and
+the transistors' two-tone runs (`make linearity`) read -6.0 to -8.0 dBm where
+their slope check holds.

@@ -81,7 +81,7 @@ The project's own rows hold every bias code, the DAC, the core on its own and th
 | M1's gate feed (ohm) | at most 2 | 1.07 | | | | the drawing, layout/core.py |
 | Cascode band per mA of M1's largest current (um/mA) | at least 1 | 1.40 | | | | the drawing, layout/core.py |
 
-In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 55963 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and both circuit faults are caught: the buffer's ports swapped at the top level, and the sink typed ten times wide, which the fit carries into the model's supply current and gain. Both configurations passed their lock comparison. In that run the faults check took 365 s, because the sink fault was then aimed at the power row and reran the trim; it now aims at function_typical, whose short tran deck catches it.
+In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 55963 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and both circuit faults are caught: the buffer's ports swapped at the top level, and the sink typed ten times wide, which the fit carries into the model's supply current and gain. Both configurations passed their lock comparison. In that run the faults check took 365 s, because the sink fault was then aimed at the power row and reran the trim. It now aims at function_typical, whose short tran deck catches it: `.ci/run` on a clean clone of commit 0652f0c with an empty HOME then passed in 11 min 28 s, both configurations SIGNOFF PASS with the same 29 rows met, and the faults check took 80 s.
 
 `make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.00 um on Metal5. No Metal1 to Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound. The layout bench printed 25.7 fF of wiring on the extracted gate net (92 fF in the first drawing).
 

@@ -379,3 +379,11 @@ def test_card_carries_the_dac_base_and_gm3_only_when_fitted():
     assert "+ dac_base=16\n" in _model_card(dac_base=16).text("test")
     assert "gm3" not in _model_card().text("test")
     assert "+ gm3=-0.5\n" in _model_card(gm3=-0.5).text("test")
+
+
+def test_gate_resistance_matches_the_top_level():
+    pattern = r"^rgate rfin rfin_core (\S+)$"
+    top = re.findall(pattern, (ROOT / "circuits" / "ruddertune.spice").read_text(), re.MULTILINE)
+    fit_benches = re.findall(pattern, (ROOT / "benches" / "surroundings.spice").read_text(), re.MULTILINE)
+    assert len(top) == len(fit_benches) == 1
+    assert float(top[0]) == float(fit_benches[0])

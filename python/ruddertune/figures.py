@@ -97,9 +97,14 @@ def main(argv: list[str]) -> int:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
     return 0
+
+
+def show(values: dict[str, float]) -> None:
+    """Figures as the 'name = value' lines that signoff reads."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

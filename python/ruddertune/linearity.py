@@ -355,8 +355,7 @@ def main(argv: list[str]) -> int:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    figures.show(results)
     return 0
 
 

@@ -1,4 +1,4 @@
-* lna_core, extracted by Magic
+* written for the tests, in the shape of Magic's extraction of lna_core
 .subckt lna_core rfin src tank gate gnd
 X0 cas gate src gnd sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u
 + pre_layout=0

@@ -1,6 +1,6 @@
 * Bench board around the macro
 * Quiet defaults; a deck sets its drive on a later .param line, which wins, and always its codes.
-.param rf_ac=0 rf_amp=0 sup_ac=0 ramp_from=1 ramp_time=100n
+.param rf_ac=0 rf_amp=0 sup_ac=0 ramp_from=1 ramp_time=100n pd=0
 
 * RF source: a 50 ohm port, noiseless in .noise, so NF refers to the source alone
 vrf rfs 0 dc 0 ac {rf_ac} sin(0 {rf_amp} 2.45g) portnum 1 z0 50
@@ -36,7 +36,11 @@ rb1 b1_drive b1 1k
 rb2 b2_drive b2 1k
 rb3 b3_drive b3 1k
 
+* power-down pin, driven like the trim pins
+vpd pd_drive 0 dc {vdd*pd}
+rpd pd_drive pd 1k
+
 * mixer gate load
 cmixer out 0 150f
 
-xdut rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd 0 ruddertune
+xdut rfin out iref t0 t1 t2 b0 b1 b2 b3 pd vdd 0 ruddertune

@@ -5,7 +5,7 @@
 * mismatch sample draws the same devices in the same order as the macro's decks.
 .include circuits/coils.spice
 
-xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd 0 lna_core
+xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 pd vbn vddf vdd 0 lna_core
 vls src src_coil 0
 xls src_coil 0 coil_ls
 xload tank vdd coil_load
@@ -53,3 +53,7 @@ rb0 b0_drive b0 1k
 rb1 b1_drive b1 1k
 rb2 b2_drive b2 1k
 rb3 b3_drive b3 1k
+
+* power-down pin, low
+vpd pd_drive 0 dc 0
+rpd pd_drive pd 1k

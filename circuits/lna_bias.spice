@@ -1,5 +1,5 @@
 * lna_bias: replica bias for M1 with the 4-bit current trim, the cascode gate and the M4 bias
-.subckt lna_bias iref b0 b1 b2 b3 gate vbn vcas vddf gnd
+.subckt lna_bias iref b0 b1 b2 b3 pd gate vbn vcas vddf gnd
 
 * NMOS current units
 * The 47 units are drawn as one common-centroid array, ringed by dummy units with
@@ -71,26 +71,29 @@ xn3u7 n3 iref gnd gnd sg13_lv_nmos w=4u l=4u ng=1    $ same unit
 xn3u8 n3 iref gnd gnd sg13_lv_nmos w=4u l=4u ng=1    $ same unit
 
 * PMOS mirrors
-* The base and trim currents get their own diodes, so the vcas and vbn feeds tap the
-* base mirror alone and do not move with the code.
+* The base and trim currents get their own diodes, so the vbn feed taps the base
+* mirror alone and does not move with the code. Sources sit on vpwr, which the
+* power-down switch cuts; the wells stay on vddf.
+
+* power-down switch
+xpdon vpwr pd vddf vddf sg13_lv_pmos w=192u l=0.2u ng=16    $ wide for the mirrors' headroom; 0.2 um L cuts its leakage when off at 85 C to a quarter
 
 * base mirror
-xpbase1 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA at low overdrive for headroom, 3 um L for output resistance
-xpbase2 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbase3 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbase4 pbase pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbrep1 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ two units: 50 uA, the 16 base codes of the replica
-xpbrep2 rep pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xpbcas1 vcas pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA into the cascode gate diode
-xpbvbn1 vbn pbase vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA into the vbn diode
+xpbase1 pbase pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA at low overdrive for headroom, 3 um L for output resistance
+xpbase2 pbase pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xpbase3 pbase pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xpbase4 pbase pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xpbrep1 rep pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ two units: 50 uA, the 16 base codes of the replica
+xpbrep2 rep pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xpbvbn1 vbn pbase vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ 25 uA into the vbn diode
 
 * trim mirror
-xptrim1 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrim2 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrim3 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrim4 pcode pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
-xptrep1 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ half the trim current, 3.125 uA a code to the replica
-xptrep2 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xptrim1 pcode pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xptrim2 pcode pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xptrim3 pcode pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xptrim4 pcode pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
+xptrep1 rep pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ half the trim current, 3.125 uA a code to the replica
+xptrep2 rep pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 
 * replica stack
 * A slice of M1 under a slice of M2 at M1's and M2's own current density, with the
@@ -99,8 +102,10 @@ xptrep2 rep pcode vddf vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 * 0.1 to 0.3 V and the DAC loses 6 to 10 % at this current density.
 xrep1 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M1's 32 fingers, so M1 runs at 16 times 3.125 (16 + B) uA
 xrep2 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrepc1 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M2's 32 fingers
+xrepc1 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ four of M2's 64 fingers
 xrepc2 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
+xrepc3 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
+xrepc4 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
 xrdeg srep gnd gnd rsil w=1u l=6u    $ about 50 ohm with its contacts, near 16 times the Ls model's 2.3 ohm, so the ratio holds as M1's source rises
 xcrep rep gnd cap_cmim w=50u l=50u    $ 3.75 pF, settles rep in a few ns
 
@@ -113,12 +118,23 @@ xriso3 riso_b riso_c gnd rppd w=0.5u l=44u    $ same segment
 xriso4 riso_c gate gnd rppd w=0.5u l=44u    $ same segment
 
 * cascode gate
-* One diode at a higher overdrive than M2 puts M1's drain about 0.2 V above ground
-* at code 15 and the slow, cold corner, and leaves the replica's cascode 0.12 V or more.
-xmcas vcas vcas gnd gnd sg13_lv_nmos w=1u l=2u ng=1    $ 0.78 V at 25 uA, typical
+* A short, narrow diode tracks M2's Vgs over process and temperature, so M1's drain
+* stays 0.27 to 0.31 V up at code 15 at every corner. Its feed has a wide PMOS pair
+* of its own: a unit of the 24/3 um mirror would need 0.23 V across it at 1.08 V
+* and -20 C, and vcas leaves it only 0.15 to 0.2 V there.
+xncas pcas iref gnd gnd sg13_lv_nmos w=16u l=4u ng=4    $ four reference units' worth, 25 uA
+xpcasd pcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ weak inversion, about 0.1 V of saturation voltage
+xpcas vcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ same as its diode
+xmcas vcas vcas gnd gnd sg13_lv_nmos w=0.32u l=0.13u ng=1    $ vcas = M2's Vgs plus 0.27 to 0.31 V
 xccas vcas gnd cap_cmim w=36u l=36u    $ 1.95 pF, RF ground for M2's gate
 
 * M4 bias
 xvbn1 vbn vbn gnd gnd sg13_lv_nmos w=2u l=1u ng=1    $ one of the 48 M4 fingers at 25 uA, so M4 sinks 1.2 mA
 xcvbn vbn gnd cap_cmim w=36u l=36u    $ 1.95 pF, shorts the mirror's noise before it reaches M4's gate
+
+* power-down holds
+* Behind R_iso and the bias capacitors, never on the RF gate.
+xpdrep rep pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1    $ rep, and through R_iso M1's gate, to ground
+xpdcas vcas pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1    $ M2 off
+xpdvbn vbn pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1    $ the sink off
 .ends lna_bias

@@ -3,8 +3,8 @@
 .include lna_bias.spice
 .include lna_bank.spice
 
-.subckt lna_core rfin src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd gnd
+.subckt lna_core rfin src tank iref b0 b1 b2 b3 t0 t1 t2 pd vbn vddf vdd gnd
 xamp rfin gate tank src vcas gnd lna_amp
-xbias iref b0 b1 b2 b3 gate vbn vcas vddf gnd lna_bias
+xbias iref b0 b1 b2 b3 pd gate vbn vcas vddf gnd lna_bias
 xbank tank t0 t1 t2 vdd lna_bank
 .ends lna_core

@@ -1,7 +1,7 @@
 * ruddertune: macro top level around the drawn core
 .include coils.spice
 
-.subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd gnd
+.subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 pd vdd gnd
 
 * M1's gate resistance, which capacitance-only extraction leaves out
 * The feed from the Cb plates and the fingers' own poly, as layout/core.py prints them
@@ -10,7 +10,7 @@
 rgate rfin rfin_core 3.31
 
 * input stage, bias and bank
-xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd gnd lna_core
+xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 pd vbn vddf vdd gnd lna_core
 
 * degeneration and load coils
 xls src gnd coil_ls

@@ -3,13 +3,14 @@
 // The card's parameters are fitted per corner by python/ruddertune/fit.py from
 // block benches on the extracted core. Bias dependence goes as a power of the
 // DAC's current ratio k = (dac_base + B) / dac_base, and the bank as a sum of its bits.
+// PD above half the supply turns the stage, the buffer and the supply current off.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ruddertune(rfin, out, iref, vdd, gnd);
-    inout rfin, out, iref, vdd, gnd;
-    electrical rfin, out, iref, vdd, gnd;
+module ruddertune(rfin, out, iref, pd, vdd, gnd);
+    inout rfin, out, iref, pd, vdd, gnd;
+    electrical rfin, out, iref, pd, vdd, gnd;
     electrical gate, active, coil, feedback, tank, tap, filter;
     branch (coil, feedback) ls;
     branch (tank, tap) lload;
@@ -74,16 +75,17 @@ module ruddertune(rfin, out, iref, vdd, gnd);
     parameter real i_dd_exp = 0;
     parameter real r_iref = 5k from (0:inf);
 
-    real k, r_in, c_in, k_r, tau_k, gm, tau_gm, c_tank, g_tank, bit0, bit1, bit2, fourkt, v_cin;
+    real k, r_in, c_in, k_r, tau_k, gm, tau_gm, c_tank, g_tank, bit0, bit1, bit2, fourkt, v_cin, on;
 
     analog begin
+        on = V(pd, gnd) < 0.5 * V(vdd, gnd) ? 1.0 : 0.0;
         k = (dac_base + bias_code) / (1.0 * dac_base);
         r_in = r_in0 * pow(k, r_in_exp);
         c_in = c_in0 * pow(k, c_in_exp);
         k_r = k_r0 * pow(k, k_r_exp);
         tau_k = tau_k0 * pow(k, tau_k_exp);
-        gm = gm0 * pow(k, gm_exp);
-        tau_gm = tau_gm0 * pow(k, tau_gm_exp);
+        gm = on * gm0 * pow(k, gm_exp);
+        tau_gm = on * tau_gm0 * pow(k, tau_gm_exp);
 
         bit0 = tank_code % 2;
         bit1 = (tank_code / 2) % 2;
@@ -104,7 +106,7 @@ module ruddertune(rfin, out, iref, vdd, gnd);
 
         // stage current drawn from the tank, with M1's channel noise
         v_cin = V(rfin, gate);
-        I(tank, gnd) <+ gm * v_cin + gm3 * v_cin * v_cin * v_cin + tau_gm * ddt(v_cin)
+        I(tank, gnd) <+ gm * v_cin + on * gm3 * v_cin * v_cin * v_cin + tau_gm * ddt(v_cin)
                         + white_noise(fourkt * gamma * abs(gm), "channel");
 
         // tank: load coil with its series loss, the rest in parallel
@@ -118,8 +120,8 @@ module ruddertune(rfin, out, iref, vdd, gnd);
         I(tank, gnd) <+ g_vddf * V(filter);
 
         // buffer, supply current and reference
-        V(out, gnd) <+ a_buf * V(tank);
-        I(vdd, gnd) <+ i_dd0 * pow(k, i_dd_exp);
+        V(out, gnd) <+ on * a_buf * V(tank);
+        I(vdd, gnd) <+ on * i_dd0 * pow(k, i_dd_exp);
         I(iref, gnd) <+ V(iref) / r_iref;
     end
 endmodule

@@ -283,9 +283,9 @@ def test_norton_tone_equals_a_series_emf(tmp_path):
     (tmp_path / "norton.sp").write_text(
         "* Norton tone against the port's sine\n"
         ".param vdd=1.2 tank_code=4 bias_code=0\n"
-        ".subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd gnd\n"
+        ".subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 pd vdd gnd\n"
         "rin rfin gnd 50\n"
-        + "".join(f"r{pin} {pin} gnd 1k\n" for pin in ("out", "iref", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "vdd"))
+        + "".join(f"r{pin} {pin} gnd 1k\n" for pin in ("out", "iref", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "pd", "vdd"))
         + ".ends\n"
         f".include {ROOT / 'benches' / 'board.spice'}\n"
         f"{norton[0]}\n"

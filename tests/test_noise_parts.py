@@ -90,7 +90,7 @@ def test_a_truncated_parts_file_fails(tmp_path, run_deck):
 # blocks of the macro
 
 CORE = """\
-.subckt lna_core rfin src tank iref b0 b1 b2 b3 t0 t1 t2 vbn vddf vdd gnd
+.subckt lna_core rfin src tank iref b0 b1 b2 b3 t0 t1 t2 pd vbn vddf vdd gnd
 X0 xamp_cas gate src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 X1 tank xamp_vcas xamp_cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
 X2 xbias_riso_c gate gnd rppd w=0.5u l=44u

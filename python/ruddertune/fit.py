@@ -104,8 +104,8 @@ class Card:
             f"* ruddertune model card, {title}\n"
             "* written by python/ruddertune/fit.py from the block benches beside it\n"
             f".model ruddertune_card ruddertune\n{values}\n\n"
-            ".subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 vdd gnd\n"
-            f"{MODEL_INSTANCE} rfin out iref vdd gnd ruddertune_card tank_code={{tank_code}} bias_code={{bias_code}}\n"
+            ".subckt ruddertune rfin out iref t0 t1 t2 b0 b1 b2 b3 pd vdd gnd\n"
+            f"{MODEL_INSTANCE} rfin out iref pd vdd gnd ruddertune_card tank_code={{tank_code}} bias_code={{bias_code}}\n"
             ".ends ruddertune\n")
 
 

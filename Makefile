@@ -77,16 +77,20 @@ bias-sweep: venv model layout
 	signoff sim $(CONFIG) sparam noise --corner fast_cold --at tank_code=1 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt
 
-# short benches once at the crossings of benches/crossings.toml on the extracted core, failures recorded too
+# short benches once at the crossings of benches/crossings.toml on the extracted core, failures recorded too;
+# the off current also at the leakage crossing, which no other bench needs
+CROSSING_JOBS ?= 4
 CROSSINGS := cross_slow_cold,cross_fast_hot,cross_slow_bcs,cross_fast_wcs
-CROSSING_BENCHES := bias bank ac supply trim
+CROSSING_BENCHES := bias bank ac supply margin offstate trim
 crossings: venv model layout
 	mkdir -p doc/records
-	echo "# Made by make crossings (lna_core extracted): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" \
+	echo "# Made by make crossings (lna_core extracted): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS), then offstate --corner cross_leak" \
 		> doc/records/crossings.txt
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --corner $(CROSSINGS) \
 		--out build/crossings >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
 	cat build/crossings/spec/table.md >> doc/records/crossings.txt
+	signoff sim benches/crossings.toml offstate --corner cross_leak \
+		--out build/crossings_leak >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
 
 # NF with the kit's RF MOS model (rfmode = 1) on M1 and M2, beside the ordinary model,
 # on a copy of the schematics under build/rfmode

@@ -17,9 +17,10 @@ xdummy1 src gnd src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 xdummy2 src gnd src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 
 * cascode, 64 fingers of 4 um, twice M1's width
-* At half M1's current density its Vgs is about 25 mV lower, which M1's drain and the
-* vcas feed share at 1.08 V. The schematic's NF at slow_hot fell 0.04 dB with it,
-* while a narrower M2 lowered the gain and raised NF.
+* At half M1's current density its Vgs is about 50 mV lower at code 15, which M1's
+* drain and the vcas feed share at 1.08 V. The schematic's NF at slow_hot and code 0
+* fell 0.04 dB with it, at the best tank code, while a narrower M2 lowered the gain
+* and raised NF.
 xm2 drain vcas cas gnd sg13_lv_nmos w=256u l=0.13u ng=64
 
 * cascode end dummies, off

@@ -289,3 +289,61 @@ down at -15 dBm. The bench now drives -30 and -18 dBm, where the stage
 compresses. The model's IIP3 is then -5.2 to -9.5 dBm over the corners, and
 the transistors' two-tone runs (`make linearity`) read -6.0 to -8.0 dBm where
 their slope check holds.
+
+M1 at the edge of saturation
+----------------------------
+
+With M2's gate on a 1u/2u diode at 25 uA, M1's drain sat 0.16 V above ground at
+bias code 15 and slow_cold, and its Vds - Vdsat was -3 mV there and 16 mV at
+fast_cold (PSP's own vds and vdss at the end of a 2 ns transient, schematics).
+The diode runs at a high overdrive, so its voltage rises with temperature
+(0.78 V at -20 C, 0.84 V at 85 C) while M2's Vgs falls, and the cold corners
+lose the most. The replica's M1 slice followed it at -18 mV. We replaced the
+diode by a short, narrow one (0.32/0.13 um at 25 uA) whose Vgs tracks M2's over
+process and temperature, so M1 keeps 116 to 128 mV at code 15 at the four
+corners on the schematics.
+
+vcas feed from the base mirror
+------------------------------
+
+A raised vcas leaves its feed 0.15 to 0.2 V at 1.08 V. The feed was one 24/3 um
+unit of the base mirror, and any unit with its gate on pbase has pbase's
+overdrive: 0.23 V of saturation voltage at slow_cold whatever its width, and
+already 93 mV into triode at slow_hot before vcas rose. The feed now has a wide
+PMOS pair of its own (128/0.3 um at 25 uA, in weak inversion), fed by an NMOS
+of four reference units' worth. PSP puts the saturation voltage of such a
+device near 4 kT/q, 0.09 V at -20 C and 0.12 to 0.13 V at 85 C, so 0.1 V is
+reached only at the cold corners.
+
+vcas from a diode and a resistor
+--------------------------------
+
+A diode at M2's current density with an rppd resistor under it holds M1's
+drain at I R, which looked independent of the MOS corner. It failed across
+the corners because the kit pairs slow MOS with its high-resistance corner and
+fast MOS with its low one: the window that M1's margin and the replica
+cascode's margin leave was 0.283 to 0.303 V at slow_hot and 0.268 to 0.287 V at
+fast_cold, and a resistor 10 % high at the one and 10 % low at the other
+cannot land in both. rsil's +3100 ppm/K moves it the wrong way with
+temperature too. We kept a diode alone.
+
+Headroom at slow_hot with M2 at 32 fingers
+------------------------------------------
+
+At 1.08 V and 85 C the stack is vddf, the feed's saturation voltage plus
+50 mV, M2's Vgs, then M1's saturation voltage plus 100 mV, and with M2 at
+32 fingers that left about 16 mV to share among every corner's spread. The
+best of about 100 diode, feed and filter sizes (schematics, four corners,
+codes 0 and 15) closed with 1 mV to spare, and only with the filter at 6 ohm. M2 went to
+64 fingers, which lowers its Vgs by about 50 mV at code 15, and the replica's
+cascode to four fingers to keep its density. The worst margins are now
+116 mV for M1 and 70 mV for the bias (the replica cascode at code 0,
+slow_hot).
+
+Supply filter drop
+------------------
+
+The 200 ohm filter dropped 60 to 70 mV at 1.08 V and code 15, all of it out of
+the vcas feed's headroom. At 25 ohm it drops under 10 mV. Supply rejection at
+2.45 GHz rose 0.2 dB and NF fell 0.01 dB (schematics, typical and slow_hot,
+code 15), because the 10 pF still does the filtering at the carrier.

@@ -351,6 +351,32 @@ def test_model_runs_at_codes_in_range(tmp_path, monkeypatch):
     assert "vdb(out)" in (folder / "run.log").read_text()
 
 
+def _gain_and_supply(folder: Path) -> tuple[float, float]:
+    text = (folder / "run.log").read_text()
+    gain = float(re.search(r"^gain = (\S+)$", text, re.MULTILINE).group(1))
+    supply = float(re.search(r"^supply_ma = (\S+)$", text, re.MULTILINE).group(1))
+    return gain, supply
+
+
+@pytest.mark.parametrize("pd, on", [(0, True), (1, False)])
+def test_model_power_down_pin(tmp_path, monkeypatch, pd, on):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    sim, _ = _model_deck(tmp_path, "", _model_card(i_dd0=2e-3))
+    body = (".include benches/board.spice\n"
+            f".param tank_code=4 bias_code=5 pd={pd} rf_ac=1\n"
+            ".control\nop\nlet supply_ma = -1000*i(vsup)\necho \"supply_ma = $&supply_ma\"\n"
+            "ac lin 1 2.45g 2.45g\nlet gain = 2*mag(v(out))\necho \"gain = $&gain\"\n.endc\n.end\n")
+    gain, supply = _gain_and_supply(sim.run(f"pd_{pd}", body))
+
+    # The bench supply also feeds IREF's 100 uA, which the reference keeps in power-down.
+    if on:
+        assert supply == pytest.approx(2.1, abs=0.01)
+        assert gain > 1
+    else:
+        assert supply == pytest.approx(0.1, abs=0.01)
+        assert gain < 1e-9
+
+
 @pytest.mark.parametrize("codes", [".param tank_code=8 bias_code=0", ".param tank_code=0 bias_code=16",
                                    ".param tank_code=3 bias_code=-1", ".param bias_code=0"])
 def test_model_refuses_a_code_out_of_range_or_missing(tmp_path, monkeypatch, codes):

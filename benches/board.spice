@@ -1,6 +1,6 @@
 * Bench board around the macro
 * Quiet defaults; a deck sets its drive on a later .param line, which wins, and always its codes.
-.param rf_ac=0 rf_amp=0 sup_ac=0 ramp_from=1 ramp_time=100n pd=0
+.param rf_ac=0 rf_amp=0 sup_ac=0 ramp_from=1 ramp_time=100n pd=0 pd_fall=1
 
 * RF source: a 50 ohm port, noiseless in .noise, so NF refers to the source alone
 vrf rfs 0 dc 0 ac {rf_ac} sin(0 {rf_amp} 2.45g) portnum 1 z0 50
@@ -37,7 +37,8 @@ rb2 b2_drive b2 1k
 rb3 b3_drive b3 1k
 
 * power-down pin, driven like the trim pins
-vpd pd_drive 0 dc {vdd*pd}
+* In a transient PD falls to low at pd_fall over 1 ns. The default of 1 s never comes.
+vpd pd_drive 0 dc {vdd*pd} pwl(0 {vdd*pd} {pd_fall} {vdd*pd} {pd_fall+1n} 0)
 rpd pd_drive pd 1k
 
 * mixer gate load

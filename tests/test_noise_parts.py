@@ -96,6 +96,14 @@ X1 tank xamp_vcas xamp_cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
 X2 xbias_riso_c gate gnd rppd w=0.5u l=44u
 X3 xbias_drep xbias_rep xbias_srep gnd sg13_lv_nmos w=4u l=0.13u ng=1
 X4 xbank_xunit0_bottom t0 vdd vdd sg13_lv_pmos w=264u l=0.13u ng=24
+X10 xbias_vpwr pd vddf vddf sg13_lv_pmos w=12u l=0.2u ng=1
+X11 xbias_pcas iref gnd gnd sg13_lv_nmos w=4u l=4u ng=1
+X12 xbias_pcas xbias_pcas xbias_vpwr vddf sg13_lv_pmos w=16u l=0.3u ng=1
+X13 vcas xbias_pcas xbias_vpwr vddf sg13_lv_pmos w=16u l=0.3u ng=1
+X14 vcas vcas gnd gnd sg13_lv_nmos w=0.32u l=0.13u ng=1
+X15 xbias_rep pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+X16 vcas pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+X17 vbn pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 Rfloat0 net_3_2_21_4 0 1e15
 .ends lna_core
 """
@@ -108,10 +116,20 @@ Rfloat0 net_3_2_21_4 0 1e15
     ("n.xdut.xcore.x4.nsg13_lv_pmos", "tank"), ("r.xdut.xcore.rfloat0", "bias"), ("r.xdut.xload.x1.rloss", "tank"),
     ("n.xdut.xbuffer.xm3.nsg13_lv_nmos", "follower"), ("n.xdut.xbuffer.xm4.nsg13_lv_nmos", "sink"),
     ("n.xdut.xcore.xamp.xm1.nsg13_lv_nmos", "m1"), ("n.xdut.xcore.xbias.xriso2.nr1", "r_iso"),
-    ("n.xdut.xcore.xamp.xm2.nsg13_lv_nmos", "cascode"), ("n.xdut.xcore.xbank.xunit0.xswitch.nsg13_lv_pmos", "tank"),
+    ("n.xdut.xcore.xamp.xm2.nsg13_lv_nmos", "cascode"), ("rpd", "trim_pins"), ("rb3", "trim_pins"), ("n.xdut.xcore.xbank.xunit0.xswitch.nsg13_lv_pmos", "tank"),
 ])
 def test_devices_fall_in_their_blocks(device, expected):
     assert noise_parts.block(device, noise_parts.core_devices(CORE)) == expected
+
+
+# the power-down switch, the vcas feed and diode, and the three pull-downs
+POWER_DOWN_AND_CASCODE_BIAS = ("xpdon", "xncas", "xpcasd", "xpcas", "xmcas", "xpdrep", "xpdcas", "xpdvbn")
+
+
+@pytest.mark.parametrize("device", [f"n.xdut.xcore.x{number}.nsg13_lv_nmos" for number in range(10, 18)]
+                         + [f"n.xdut.xcore.xbias.{name}.nsg13_lv_nmos" for name in POWER_DOWN_AND_CASCODE_BIAS])
+def test_power_down_and_cascode_bias_devices_fall_in_the_bias(device):
+    assert noise_parts.block(device, noise_parts.core_devices(CORE)) == "bias"
 
 
 def test_by_block_adds_each_blocks_devices():

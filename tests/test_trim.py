@@ -206,3 +206,45 @@ def test_bias_shift_takes_the_largest_move(tmp_path, order):
     for folder, text in zip(runs, moved):
         (folder / "run.log").write_text(text)
     assert trim.bias_shift_pct(reference, runs) == pytest.approx(2.0)
+
+
+# power-down pin
+
+def no_simulation(*args, **kwargs):
+    raise AssertionError("the trim simulated with PD high")
+
+
+@pytest.mark.parametrize("level", ["1.0", "1", "0.5"])
+def test_pd_high_is_refused_before_any_simulation(tmp_path, monkeypatch, capsys, level):
+    monkeypatch.setenv("SIGNOFF_PD", level)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(trim.subprocess, "run", no_simulation)
+    monkeypatch.setattr(trim, "fit_cards", no_simulation)
+    assert trim.main(["trim"]) == 2
+    assert "PD is high" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_pd_level_that_is_no_number_is_refused(monkeypatch):
+    monkeypatch.setattr(trim.subprocess, "run", no_simulation)
+    assert "not a number" in trim.power_down({"SIGNOFF_PD": "high"})
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_PD": "0"}, {"SIGNOFF_PD": "0.0"}])
+def test_pd_low_or_unset_passes(environ):
+    assert trim.power_down(environ) is None
+
+
+def test_pd_low_goes_on_to_the_fit(tmp_path, monkeypatch, capsys):
+    def stop(*args, **kwargs):
+        raise trim.TrimError("reached the fit")
+
+    monkeypatch.setenv("SIGNOFF_PD", "0.0")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(trim, "fit_cards", stop)
+    assert trim.main(["trim"]) == 1
+    assert "reached the fit" in capsys.readouterr().err

@@ -101,9 +101,11 @@ def core_block(model: str, nets: list[str]) -> str:
 
 SCHEMATIC_BLOCKS = (("xamp.xm1", "m1"), ("xamp.xdummy1", "m1"), ("xamp.xdummy2", "m1"), ("xamp.xm2", "cascode"),
                     ("xamp.xdummy", "cascode"), ("xbias.xriso", "r_iso"), ("xbank.", "tank"), ("xbias.", "bias"))
+# the PD pin's 1 kohm drive counts with the trim pins'
 TOP_BLOCKS = (("rlg", "lg"), ("xdut.rgate", "gate_resistance"), ("xdut.xls.", "ls"), ("xdut.xload.", "tank"),
               ("xdut.xbuffer.xm3.", "follower"), ("xdut.xbuffer.xm4.", "sink"), ("xdut.xfilter.", "supply"),
-              ("xdut.xdecap.", "supply"), ("rsup", "supply"), ("rb", "trim_pins"), ("rt", "trim_pins"))
+              ("xdut.xdecap.", "supply"), ("rsup", "supply"), ("rb", "trim_pins"), ("rt", "trim_pins"),
+              ("rpd", "trim_pins"))
 
 
 def block(device: str, devices: dict[str, tuple[str, list[str]]]) -> str:

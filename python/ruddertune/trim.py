@@ -422,8 +422,29 @@ def linearity(sim: Simulator, corner_card: FittedCard, trim: Trim) -> tuple[dict
     return results, notes
 
 
+def power_down(environ: dict[str, str]) -> str | None:
+    """Why the trim refuses the PD level that signoff's --at sets, or None with PD low or unset."""
+    value = environ.get("SIGNOFF_PD")
+    if value is None:
+        return None
+    try:
+        level = float(value)
+    except ValueError:
+        return f"PD level {value!r} (SIGNOFF_PD) is not a number"
+    if level != 0:
+        return (f"PD is high (SIGNOFF_PD is {value}), which turns the macro off, "
+                "so there is nothing to trim. The trim runs with PD low only.")
+    return None
+
+
 def main(argv: list[str]) -> int:
     """Under signoff the corner comes from its environment; on its own, from --corner NAME."""
+    # The decks set pd=0 after the header's own .param line, so PD high would pass unseen.
+    refusal = power_down(os.environ)
+    if refusal:
+        print(f"trim: {refusal}", file=sys.stderr)
+        return 2
+
     try:
         if "SIGNOFF_HEADER" in os.environ:
             header = Path(os.environ["SIGNOFF_HEADER"])

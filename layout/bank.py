@@ -1,5 +1,5 @@
 """Cap bank region: seven switched MIM units on a TopMetal1 tank bus, the fixed plate at the east end."""
-from draw import device, nofill, place, rect, via
+from draw import device, nofill, pads, place, rect, via
 
 BANK_PITCH = 29.2
 BANK_FIRST_X = 14.8
@@ -39,12 +39,6 @@ FIXED_PLATE = 37.58
 FIXED_X = BANK_FIRST_X + BANK_PITCH * 6 + GATE_CAP / 2 + 1.2
 FIXED_Y = UNIT_CAP_Y
 TANK_PIN_X = (FIXED_X + 2.0, FIXED_X + 10.0)
-
-
-def pads(cell, ly, names, x, y, width, height):
-    """Metal pads around a via stack, to meet the minimum area of single vias."""
-    for name in names:
-        rect(cell, ly, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def draw_bank_unit(ly):

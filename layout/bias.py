@@ -1,5 +1,5 @@
-"""Bias region: the DAC array and its switches, the PMOS mirror row, and the caps on rep and vbn."""
-from draw import device, hwire, place, rect, via, vwire
+"""Bias region: the DAC array and its switches, the PMOS mirrors, the vcas feed, the power-down parts and the caps."""
+from draw import device, hwire, pads, place, rect, via, vwire
 
 BIAS_WIDTH = 155.0
 BIAS_HEIGHT = 115.5
@@ -31,15 +31,18 @@ BIAS_COLLECTOR_NETS = ["iref", "nref", "nbase", "n3", "n2", "n1", "n0"]
 BIAS_COLLECTOR_X = 127.5
 
 # PMOS mirror row
-# A base diode, B base to rep, C base to vcas, V base to vbn, D trim diode, E trim to
-# rep, . dummy (vddf). The even groups are mirrored about the row's centre, and the
-# single C and V units sit on either side of it.
-BIAS_PMOS_ROW = ".ADBEDACVADEBDA."
+# A base diode, B base to rep, V base to vbn, D trim diode, E trim to rep, . dummy
+# (vddf). The even groups are mirrored about the single V unit in the centre.
+# Sources sit on the vpwr rail above the row, the well on vddf.
+BIAS_PMOS_ROW = ".ADBEDAVADEBDA."
 BIAS_PMOS_X = 52.0
 BIAS_PMOS_PITCH = 4.6
 BIAS_PMOS_Y = 84.0
-BIAS_PMOS_GATES = {"A": "pbase", "B": "pbase", "C": "pbase", "V": "pbase", "D": "pcode", "E": "pcode"}
-BIAS_PMOS_DRAINS = {"A": "pbase", "B": "rep", "C": "vcas", "V": "vbn", "D": "pcode", "E": "rep"}
+BIAS_PMOS_GATES = {"A": "pbase", "B": "pbase", "V": "pbase", "D": "pcode", "E": "pcode"}
+BIAS_PMOS_DRAINS = {"A": "pbase", "B": "rep", "V": "vbn", "D": "pcode", "E": "rep"}
+VPWR_RAIL = (26.9, 28.1)
+TOP_TAP_Y = 29.2
+VPWR_DROP_X = 126.0
 
 # drain tracks under the PMOS row, offset from BIAS_PMOS_Y
 BIAS_DRAIN_TRACKS = {"pbase": -0.9, "rep": -1.45, "vbn": -2.0, "pcode": -2.55, "vcas": -3.1}
@@ -49,6 +52,29 @@ REP_CAP_X, REP_CAP_Y = 1.6, 7.6
 VBN_CAP_X, VBN_CAP_Y = 6.0, 64.0
 VBN_CAP_TAP_X = 45.0
 REP_HUB_X = 48.0
+
+# power-down holds on rep and vbn, between the caps and the array, and the pd trunk
+PDVBN_X = 44.3
+PDREP_X = 51.0
+PD_HOLD_Y = 73.0
+PD_TRUNK_Y = 77.2
+PD_RISE_X = 154.5
+
+# cascode gate feed and power-down switch above the region's east end, where the bank
+# leaves room: one well over the PMOS, the iref mirror on its own tie east of it
+FEED_WELL = (96.5, 119.0, 128.5, 141.5)
+FEED_NTAP_Y = 119.8
+PDON_AT = (98.0, 123.0)
+PCASD_AT = (111.0, 123.0)
+PCAS_AT = (118.0, 123.0)
+NCAS_AT = (133.0, 123.0)
+FEED_PTAP_Y = 120.0
+FEED_VPWR_Y = 125.5
+FEED_DRAIN_Y = 131.0
+PCAS_LINK_Y = 133.0
+PD_FEED_Y = 135.7
+IREF_RISE_X = 153.5
+GND_RISE_X = 138.1
 
 # switches east of the collectors, bottom first: name, fingers, gate, source, drain
 BIAS_SWITCHES = [
@@ -73,6 +99,7 @@ def bias_pins():
         "vddf": ("Metal3", 0.0, BIAS_PMOS_Y + 27.0, BIAS_WIDTH, BIAS_HEIGHT),
         "gnd": ("Metal3", 0.0, 0.0, BIAS_WIDTH, 5.0),
         "vbn": ("Metal3", 144.25, 57.7, BIAS_WIDTH, 59.7),
+        "pd": ("Metal5", 139.6, PD_TRUNK_Y - 0.3, BIAS_WIDTH, PD_TRUNK_Y + 0.3),
     }
     for index, (name, fingers, gate, source, drain) in enumerate(BIAS_SWITCHES):
         y = BIAS_SWITCH_Y + BIAS_SWITCH_PITCH * index
@@ -236,7 +263,7 @@ def draw_bias(ly):
 
     # vbn and vcas diodes beside the switch column's tie
     diode_via = via(ly, "GatPoly", "Metal1", 1, 1)
-    diodes = [("vbn", "2u", "1u", 2.0, 1.0, 56.0), ("vcas", "1u", "2u", 1.0, 2.0, 50.5)]
+    diodes = [("vbn", "2u", "1u", 2.0, 1.0, 56.0), ("vcas", "0.32u", "0.13u", 0.32, 0.13, 50.5)]
     bridge = {}
     for net, width, length, height, gate_length, y in diodes:
         x = 140.5
@@ -258,17 +285,17 @@ def draw_bias(ly):
     vcas_x = 144.2
     rect(cell, ly, "Metal1", left, y1, vcas_x + 0.35, y2)
     place(cell, via(ly, "Metal1", "Metal4", 2, 2), vcas_x, (y1 + y2) / 2)
-    vwire(cell, ly, "Metal4", vcas_x, (y1 + y2) / 2 - 0.35, BIAS_PMOS_Y + BIAS_DRAIN_TRACKS["vcas"] + 0.15, 0.7)
+    vwire(cell, ly, "Metal4", vcas_x, (y1 + y2) / 2 - 0.35, FEED_DRAIN_Y + 0.35, 0.7)
 
     # PMOS mirror row
     pmos = device(ly, "pmos", w="24u", l="3u", ng="1")
     py = BIAS_PMOS_Y
     row_right = BIAS_PMOS_X + BIAS_PMOS_PITCH * (len(BIAS_PMOS_ROW) - 1) + 3.68
-    rect(cell, ly, "NWell", BIAS_PMOS_X - 1.5, py - 5.2, row_right + 1.5, py + 28.6)
+    rect(cell, ly, "NWell", BIAS_PMOS_X - 1.5, py - 5.2, row_right + 1.5, py + TOP_TAP_Y + 1.5)
     well_tap = device(ly, "ntap1", w=f"{row_right - BIAS_PMOS_X:.2f}u", l="1u")
     place(cell, well_tap, BIAS_PMOS_X, py - 4.6)
-    place(cell, well_tap, BIAS_PMOS_X, py + 27.0)
-    rect(cell, ly, "Metal1", BIAS_PMOS_X - 0.5, py + 26.9, row_right + 0.7, py + 28.1)
+    place(cell, well_tap, BIAS_PMOS_X, py + TOP_TAP_Y)
+    rect(cell, ly, "Metal1", BIAS_PMOS_X - 0.5, py + VPWR_RAIL[0], VPWR_DROP_X + 0.5, py + VPWR_RAIL[1])
 
     drain_track = {net: py + offset for net, offset in BIAS_DRAIN_TRACKS.items()}
     gate_track = {"pbase": py + 25.3, "pcode": py + 26.0}
@@ -281,9 +308,12 @@ def draw_bias(ly):
         place(cell, pmos, x, py)
         rect(cell, ly, "GatPoly", x + 1.34, py + 23.9, x + 2.34, py + 24.75)
         place(cell, gate_via, x + 1.84, py + 24.6)
+        # Dummies stay on vddf, so they reach the vddf bus on Metal3 past the vpwr rail.
         if kind == ".":
-            rect(cell, ly, "Metal1", x, py + 23.5, x + 3.68, py + 27.1)
+            rect(cell, ly, "Metal1", x, py + 23.5, x + 3.68, py + 24.9)
             rect(cell, ly, "Metal1", x, py - 3.9, x + 3.68, py + 0.5)
+            place(cell, stack_via, x + 2.9, py + 24.2)
+            rect(cell, ly, "Metal3", x + 2.5, py + 23.8, x + 3.3, py + 27.5)
             continue
         rect(cell, ly, "Metal1", x, py + 23.5, x + 0.3, py + 27.1)
         gate_y = gate_track[BIAS_PMOS_GATES[kind]]
@@ -307,7 +337,7 @@ def draw_bias(ly):
     vwire(cell, ly, "Metal3", 136.0, BIAS_SWITCH_Y + 2.9, py + 26.15, 0.6)
 
     for index in range(0, len(BIAS_PMOS_ROW), 2):
-        place(cell, stack_via, BIAS_PMOS_X + BIAS_PMOS_PITCH * index + 1.84, py + 27.5)
+        place(cell, stack_via, BIAS_PMOS_X + BIAS_PMOS_PITCH * index + 1.84, py + TOP_TAP_Y + 0.5)
 
     # rep node: hub and the cap's top plate
     vwire(cell, ly, "Metal3", REP_HUB_X, 60.5, drain_track["rep"] + 0.15, 1.0)
@@ -328,6 +358,141 @@ def draw_bias(ly):
     rect(cell, ly, "TopMetal1", VBN_CAP_X + 35.0, drain_track["vbn"] - 0.82, VBN_CAP_TAP_X + 0.82,
          drain_track["vbn"] + 0.82)
 
+    draw_holds(cell, ly)
+    draw_feed(cell, ly)
     return cell
 
 
+def draw_holds(cell, ly):
+    """rep and vbn pulled to gnd by pd, the pd trunk west to the channel and up the east edge."""
+    hold = device(ly, "nmos", w="2u", l="0.13u", ng="1")
+    gate_via = via(ly, "GatPoly", "Metal1")
+    trunk_via = via(ly, "Metal1", "Metal4")
+    drain_via = via(ly, "Metal1", "Metal2")
+    top = PD_HOLD_Y + 2.0
+    for x in (PDVBN_X, PDREP_X):
+        place(cell, hold, x, PD_HOLD_Y)
+        rect(cell, ly, "Metal1", x + 0.07, 70.3, x + 0.23, PD_HOLD_Y + 0.1)
+        rect(cell, ly, "GatPoly", x + 0.34, top + 0.1, x + 0.47, top + 0.75)
+        place(cell, gate_via, x + 0.405, top + 0.6)
+        rect(cell, ly, "Metal1", x + 0.275, top + 0.5, x + 0.535, PD_TRUNK_Y)
+        place(cell, trunk_via, x + 0.405, PD_TRUNK_Y)
+        pads(cell, ly, ["Metal2", "Metal3"], x + 0.405, PD_TRUNK_Y, 0.3, 0.6)
+        place(cell, drain_via, x + 0.66, PD_HOLD_Y + 1.0)
+
+    # sources on the array's bottom tie rail
+    rect(cell, ly, "Metal1", PDVBN_X + 0.07, 70.3, 56.0, 70.62)
+
+    # vbn up to its drain track on Metal3, across the vcas track
+    vbn_y = BIAS_PMOS_Y + BIAS_DRAIN_TRACKS["vbn"]
+    hwire(cell, ly, "Metal2", PDVBN_X + 0.5, 46.2, PD_HOLD_Y + 1.0, 0.3)
+    place(cell, via(ly, "Metal2", "Metal3"), 46.0, PD_HOLD_Y + 1.0)
+    vwire(cell, ly, "Metal3", 46.0, PD_HOLD_Y + 0.8, vbn_y + 0.2, 0.4)
+    place(cell, via(ly, "Metal2", "Metal3"), 46.0, vbn_y)
+
+    # rep across to the hub
+    hwire(cell, ly, "Metal2", REP_HUB_X - 0.2, PDREP_X + 0.8, PD_HOLD_Y + 1.0, 0.3)
+    place(cell, via(ly, "Metal2", "Metal3"), REP_HUB_X, PD_HOLD_Y + 1.0)
+
+    # pd trunk: Metal4 from the channel, Metal5 past the east column's Metal4 lines
+    hwire(cell, ly, "Metal4", 0.0, 140.4, PD_TRUNK_Y, 0.6)
+    place(cell, via(ly, "Metal4", "Metal5"), 140.0, PD_TRUNK_Y)
+    vwire(cell, ly, "Metal5", PD_RISE_X, PD_TRUNK_Y - 0.3, PD_FEED_Y + 0.3, 0.6)
+
+
+def draw_feed(cell, ly):
+    """vcas feed (xncas, xpcasd, xpcas) and the power-down switch xpdon with their wells and ties."""
+    x1, y1, x2, y2 = FEED_WELL
+    rect(cell, ly, "NWell", x1, y1, x2, y2)
+    place(cell, device(ly, "ntap1", w=f"{x2 - x1 - 2.0:.2f}u", l="1u"), x1 + 1.0, FEED_NTAP_Y)
+    stack_via = via(ly, "Metal1", "Metal3", 2, 2)
+    for index in range(6):
+        place(cell, stack_via, x1 + 3.5 + 4.0 * index, FEED_NTAP_Y + 0.5)
+    rect(cell, ly, "Metal3", x1 + 1.0, BIAS_HEIGHT, x2 - 1.0, FEED_NTAP_Y + 1.0)
+
+    strip_via = via(ly, "Metal1", "Metal2", 1, 2)
+
+    # xpdon: sources down to the well tap, drains onto the vpwr bar, gate bar on top
+    pitch = 0.58
+    x0, y0 = PDON_AT
+    place(cell, device(ly, "pmos", w="192u", l="0.2u", ng="16"), x0, y0)
+    for strip in range(17):
+        sx = x0 + 0.15 + pitch * strip
+        if strip % 2 == 0:
+            rect(cell, ly, "Metal1", sx - 0.08, FEED_NTAP_Y + 0.5, sx + 0.08, y0 + 0.1)
+        else:
+            place(cell, strip_via, sx, FEED_VPWR_Y)
+    left, right = x0 + 0.34, x0 + 0.34 + pitch * 15 + 0.2
+    rect(cell, ly, "GatPoly", left, y0 + 12.07, right, y0 + 12.84)
+    for finger in range(16):
+        place(cell, via(ly, "GatPoly", "Metal1", 1, 2), x0 + 0.44 + pitch * finger, y0 + 12.52)
+    rect(cell, ly, "Metal1", left, y0 + 12.22, right, PD_FEED_Y + 0.5)
+    place(cell, via(ly, "Metal1", "Metal5", 2, 2), right - 0.6, PD_FEED_Y)
+    hwire(cell, ly, "Metal5", right - 1.0, PD_RISE_X + 0.3, PD_FEED_Y, 0.6)
+
+    # xpcasd and xpcas side by side: sources on the vpwr bar, drains on their own bars
+    pitch = 0.68
+    pair = device(ly, "pmos", w="128u", l="0.3u", ng="8")
+    for x0, y0 in (PCASD_AT, PCAS_AT):
+        place(cell, pair, x0, y0)
+        for strip in range(9):
+            sx = x0 + 0.15 + pitch * strip
+            place(cell, strip_via, sx, FEED_VPWR_Y if strip % 2 == 0 else FEED_DRAIN_Y)
+        hwire(cell, ly, "Metal2", x0 + 0.15 + pitch - 0.15, x0 + 0.15 + pitch * 7 + 0.15, FEED_DRAIN_Y, 0.6)
+    x0, y0 = PCASD_AT
+    left, right = x0 + 0.34, PCAS_AT[0] + 0.34 + pitch * 7 + 0.3
+    rect(cell, ly, "GatPoly", left, y0 + 16.07, right, y0 + 16.84)
+    for start in (PCASD_AT[0], PCAS_AT[0]):
+        for finger in range(8):
+            place(cell, via(ly, "GatPoly", "Metal1", 1, 2), start + 0.49 + pitch * finger, y0 + 16.52)
+    rect(cell, ly, "Metal1", left, y0 + 16.22, right, y0 + 17.2)
+
+    # vpwr bar down to the mirror row's rail
+    hwire(cell, ly, "Metal2", PDON_AT[0], VPWR_DROP_X + 0.3, FEED_VPWR_Y, 1.0)
+    rail_y = BIAS_PMOS_Y + sum(VPWR_RAIL) / 2
+    vwire(cell, ly, "Metal2", VPWR_DROP_X, rail_y, FEED_VPWR_Y, 0.6)
+    place(cell, via(ly, "Metal1", "Metal2", 2, 2), VPWR_DROP_X, rail_y)
+
+    # pcas: the diode's drains up to the gate strap, across to xncas on Metal3
+    pcas_x = PCASD_AT[0] + 0.15 + pitch
+    vwire(cell, ly, "Metal2", pcas_x, FEED_DRAIN_Y, PCASD_AT[1] + 16.7, 0.3)
+    place(cell, via(ly, "Metal1", "Metal2"), pcas_x, PCASD_AT[1] + 16.7)
+    place(cell, via(ly, "Metal2", "Metal3"), pcas_x, PCAS_LINK_Y)
+
+    # vcas: xpcas's drain bar east to the vcas drop
+    vcas_x = PCAS_AT[0] + 0.15 + pitch * 7
+    place(cell, via(ly, "Metal2", "Metal4"), vcas_x, FEED_DRAIN_Y)
+    pads(cell, ly, ["Metal3"], vcas_x, FEED_DRAIN_Y, 0.6, 0.6)
+    hwire(cell, ly, "Metal4", vcas_x - 0.2, 144.55, FEED_DRAIN_Y, 0.7)
+
+    # xncas on its own tie, gnd brought up from the switch column's tie strip
+    x0, y0 = NCAS_AT
+    pitch = 4.38
+    place(cell, device(ly, "nmos", w="16u", l="4u", ng="4"), x0, y0)
+    place(cell, device(ly, "ptap1", w="19u", l="1u"), x0 - 0.5, FEED_PTAP_Y)
+    drains = []
+    for strip in range(5):
+        sx = x0 + 0.15 + pitch * strip
+        if strip % 2 == 0:
+            rect(cell, ly, "Metal1", sx - 0.08, FEED_PTAP_Y + 0.5, sx + 0.08, y0 + 0.1)
+        else:
+            place(cell, via(ly, "Metal1", "Metal2", 1, 3), sx, y0 + 2.0)
+            drains.append(sx)
+    hwire(cell, ly, "Metal2", drains[0] - 0.15, drains[-1] + 0.15, y0 + 2.0, 0.3)
+    place(cell, via(ly, "Metal2", "Metal3"), drains[0], y0 + 2.0)
+    vwire(cell, ly, "Metal3", drains[0], y0 + 1.8, PCAS_LINK_Y + 0.2, 0.4)
+    hwire(cell, ly, "Metal3", pcas_x - 0.2, drains[0] + 0.2, PCAS_LINK_Y, 0.4)
+    place(cell, via(ly, "Metal1", "Metal5", 2, 2), GND_RISE_X, FEED_PTAP_Y + 0.5)
+    vwire(cell, ly, "Metal5", GND_RISE_X, 58.5, FEED_PTAP_Y + 1.0, 1.0)
+    place(cell, via(ly, "Metal1", "Metal5", 1, 2), GND_RISE_X, 59.2)
+    pads(cell, ly, ["Metal2", "Metal3", "Metal4"], GND_RISE_X, 59.2, 0.6, 0.8)
+
+    # xncas gates on iref, brought up the east edge from the iref pin
+    rect(cell, ly, "GatPoly", x0 + 0.34, y0 + 4.1, x0 + 0.34 + pitch * 3 + 4.0, y0 + 5.0)
+    for finger in range(4):
+        place(cell, via(ly, "GatPoly", "Metal1", 2, 1), x0 + 2.34 + pitch * finger, y0 + 4.55)
+    rect(cell, ly, "Metal1", x0 + 0.34, y0 + 4.3, IREF_RISE_X + 0.35, y0 + 5.2)
+    place(cell, via(ly, "Metal1", "Metal4", 2, 2), IREF_RISE_X, y0 + 4.75)
+    iref_y = (bias_pins()["iref"][2] + bias_pins()["iref"][4]) / 2
+    place(cell, via(ly, "Metal3", "Metal4", 2, 2), IREF_RISE_X, iref_y)
+    vwire(cell, ly, "Metal4", IREF_RISE_X, iref_y - 0.3, y0 + 5.0, 0.6)

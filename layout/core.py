@@ -2,7 +2,7 @@
 import argparse
 import os
 
-from draw import PITCH, device_width, extent, finger_x, label, layer, nofill, place, pya, rect, um, via
+from draw import PITCH, device_width, extent, finger_x, label, layer, nofill, pads, place, pya, rect, um, via
 import amp
 import bank
 import bias
@@ -13,10 +13,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Core floorplan
 # The amp sits at the south-west with RFIN on the west edge and the src strap on the
 # south edge, and the bias region east of it. The bank spans the top, and the tank
-# riser jogs east over the amp to the bank's centre column, so the bank stays
-# symmetric about its tank wire. rep and vcas cross from the amp to the bias region
-# on two Metal4 tracks of the channel between them. A Metal3 gnd bus runs along
-# the south edge.
+# riser rises east of M2 to the bank's centre column, so the bank stays symmetric
+# about its tank wire. rep, vcas and pd cross between the amp and the bias region on
+# Metal4 tracks of the channel between them. A Metal3 gnd bus runs along the south
+# edge. The vcas feed and the power-down switch sit above the bias region's east
+# end, beside the bank.
 
 GND_BUS = (0.0, 4.0)
 AMP_AT = (0.0, 6.0)
@@ -32,8 +33,10 @@ CHANNEL_NETS = [
     ("rep", "Metal3", amp.REP_LINE_Y, amp.AMP_WIDTH + 6.0),
 ]
 TRACK_WIDTH = 2.0
+PD_TRACK_X = amp.AMP_WIDTH + 8.2
+LOWER_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
-# Tank riser: up from M2, east at JOG_Y to the bank's centre column, then up into its stub
+# Tank riser: up east of M2, across at JOG_Y to the bank's centre column, then up into its stub
 RISER_X = (AMP_AT[0] + amp.DRAIN_RISER_X[0], AMP_AT[0] + amp.DRAIN_RISER_X[1])
 STUB_X = (BANK_AT[0] + bank.TANK_STUB_X[0], BANK_AT[0] + bank.TANK_STUB_X[1])
 JOG_Y = (BANK_AT[1] - 10.0, BANK_AT[1] - 4.0)
@@ -54,7 +57,8 @@ def draw_core(ly):
     rect(core, ly, "TopMetal1", RISER_X[0], amp_top, RISER_X[1], JOG_Y[1])
     rect(core, ly, "TopMetal1", RISER_X[0], JOG_Y[0], STUB_X[1], JOG_Y[1])
     rect(core, ly, "TopMetal1", STUB_X[0], JOG_Y[0], STUB_X[1], BANK_AT[1])
-    nofill(core, ly, ["TopMetal1"], RISER_X[0], amp_top, STUB_X[1], BANK_AT[1])
+    nofill(core, ly, LOWER_METALS + ["TopMetal1"], min(RISER_X[0], STUB_X[0]), amp_top,
+           max(RISER_X[1], STUB_X[1]), BANK_AT[1])
 
     # vcas and rep across the channel
     pins = bias.bias_pins()
@@ -69,6 +73,16 @@ def draw_core(ly):
             place(core, via(ly, "Metal3", "Metal4", 3, 2), x, low)
         place(core, via(ly, "Metal3", "Metal4", 3, 3), x, high)
 
+    # pd across the channel
+    low = AMP_AT[1] + sum(amp.PD_LINE_Y) / 2
+    high = BIAS_AT[1] + bias.PD_TRUNK_Y
+    rect(core, ly, "Metal2", AMP_AT[0] + amp.AMP_WIDTH, AMP_AT[1] + amp.PD_LINE_Y[0], PD_TRACK_X + 0.3,
+         AMP_AT[1] + amp.PD_LINE_Y[1])
+    place(core, via(ly, "Metal2", "Metal4"), PD_TRACK_X, low)
+    pads(core, ly, ["Metal3"], PD_TRACK_X, low, 0.6, 0.6)
+    rect(core, ly, "Metal4", PD_TRACK_X - 0.3, low - 0.3, PD_TRACK_X + 0.3, high + 0.3)
+    rect(core, ly, "Metal4", PD_TRACK_X - 0.3, high - 0.3, BIAS_AT[0] + 0.5, high + 0.3)
+
     # gnd bus under the amp's tie pin and the bias region
     gnd_x = AMP_AT[0] + amp.GND_PIN_X[0]
     rect(core, ly, "Metal3", gnd_x, GND_BUS[0], CORE_WIDTH, GND_BUS[1])
@@ -78,6 +92,7 @@ def draw_core(ly):
     # src strap to the south edge
     src_x = (AMP_AT[0] + amp.M1_X, AMP_AT[0] + amp.m1_right())
     rect(core, ly, "TopMetal1", src_x[0], 0.0, src_x[1], AMP_AT[1])
+    nofill(core, ly, LOWER_METALS + ["TopMetal1"], src_x[0], 0.0, src_x[1], AMP_AT[1])
 
     # ports
     label(core, ly, "Metal5", "rfin", AMP_AT[0] + 0.5, AMP_AT[1] + sum(amp.RFIN_Y) / 2)
@@ -88,7 +103,7 @@ def draw_core(ly):
     for name, x in bank.PIN_X.items():
         label(core, ly, "Metal3", name, BANK_AT[0] + x, CORE_HEIGHT - 0.5)
     for name, (metal, x1, y1, x2, y2) in pins.items():
-        if name in ("iref", "b0", "b1", "b2", "b3", "vbn", "vddf"):
+        if name in ("iref", "b0", "b1", "b2", "b3", "pd", "vbn", "vddf"):
             label(core, ly, metal, name, CORE_WIDTH - 0.5, BIAS_AT[1] + (y1 + y2) / 2)
     return core, amp_cell
 
@@ -148,21 +163,19 @@ def cas_width(ly, amp_cell):
     total = 0.0
     for name in amp.CAS_LAYERS:
         shapes = pya.Region(amp_cell.begin_shapes_rec(layer(ly, name))).merged()
-        narrowest = None
-        x = x1
-        while x < x2:
+        heights = []
+        for step in range(int(round((x2 - x1) / 0.1))):
+            x = x1 + 0.1 * step
             cut = shapes & pya.Region(pya.Box(um(x), um(y1), um(x) + 10, um(y2)))
-            height = cut.area() / 10 / 1000
-            narrowest = height if narrowest is None else min(narrowest, height)
-            x += 0.1
-        total += narrowest
+            heights.append(cut.area() / 10 / 1000)
+        total += min(heights)
     return total
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draws lna_core into build/layout/lna_core.gds.")
     parser.add_argument("--figures", action="store_true", help="print the layout figures only")
-    parser.add_argument("--netlist", help="extracted lna_core, whose gate fingers and gate wiring it reads")
+    parser.add_argument("--netlist", help="extracted lna_core, whose gate fingers and the gate's and the cascode's wiring it reads")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "layout", "lna_core.gds"))
     args = parser.parse_args()
 
@@ -187,6 +200,7 @@ def main():
     print(f"gate_finger_ohm = {finger:.2f}")
     if lines:
         print(f"gate_wire_ff = {figures.wire_capacitance_ff(lines, 'gate'):.2f}")
+        print(f"cas_wire_ff = {figures.wire_capacitance_ff(lines, figures.CASCODE_NET):.2f}")
     print(f"cas_width_um = {cas:.2f}")
     print(f"cas_um_per_ma = {cas / M1_MAX_MA:.2f}")
     print(f"source_strap_length_um = {length:.1f}")

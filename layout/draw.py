@@ -90,6 +90,12 @@ def nofill(cell, ly, names, x1, y1, x2, y2):
         rect(cell, ly, name, x1, y1, x2, y2, NOFILL_DATATYPE)
 
 
+def pads(cell, ly, names, x, y, width, height):
+    """Metal pads around a via stack, to meet the minimum area of single vias."""
+    for name in names:
+        rect(cell, ly, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
 def label(cell, ly, name, text, x, y):
     """Port text on a metal at (x, y) um, datatype 25."""
     cell.shapes(layer(ly, name, PIN_DATATYPE)).insert(pya.Text(text, pya.Trans(um(x), um(y))))

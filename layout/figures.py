@@ -5,6 +5,9 @@ import numpy as np
 
 MU0 = 4e-7 * math.pi
 
+# the cascode node between M1 and M2 as the extraction names it
+CASCODE_NET = "xamp_cas"
+
 
 def filament_mutual(length, spacing):
     """Mutual inductance in H of two parallel filaments of equal length, side by side, in m."""

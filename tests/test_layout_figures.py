@@ -99,3 +99,23 @@ def test_garbled_capacitance_fails(cases):
     lines = figures.read_netlist(cases / "extracted_garbled.spice")
     with pytest.raises(SystemExit, match="not a number"):
         figures.wire_capacitance_ff(lines, "gate")
+
+
+# Cascode wiring
+
+def test_cascode_wiring_counts_only_its_own_wires(cases):
+    # Cw0 to Cw3 in either node order; the device cap C5 and the net xamp_cas_b stay out
+    lines = figures.read_netlist(cases / "extracted_cas.spice")
+    assert figures.wire_capacitance_ff(lines, figures.CASCODE_NET) == pytest.approx(53.0, abs=1e-9)
+
+
+def test_netlist_without_cascode_wiring_fails(cases):
+    lines = figures.read_netlist(cases / "extracted_gate.spice")
+    with pytest.raises(SystemExit, match="no wiring capacitor on net xamp_cas"):
+        figures.wire_capacitance_ff(lines, figures.CASCODE_NET)
+
+
+def test_garbled_cascode_wiring_fails(cases):
+    lines = figures.read_netlist(cases / "extracted_cas_garbled.spice")
+    with pytest.raises(SystemExit, match="not a number"):
+        figures.wire_capacitance_ff(lines, figures.CASCODE_NET)

@@ -35,7 +35,7 @@ VDD_TM1_Y = (GATE_CAP_Y + GATE_CAP + 1.5, BANK_HEIGHT)
 # The fixed plate sets the tank's centre and is retuned after extraction. It grows east
 # and north from a fixed corner, with room for 6 um more, and its bottom plate abuts the
 # last gate plate's, which puts it on vdd.
-FIXED_PLATE = 37.58
+FIXED_PLATE = 36.66
 FIXED_X = BANK_FIRST_X + BANK_PITCH * 6 + GATE_CAP / 2 + 1.2
 FIXED_Y = UNIT_CAP_Y
 TANK_PIN_X = (FIXED_X + 2.0, FIXED_X + 10.0)

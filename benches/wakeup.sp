@@ -5,12 +5,18 @@
 .param pd=1 pd_fall=100n
 
 .control
-save v(xdut.xcore.gate) v(pd)
+save v(xdut.xcore.gate) v(xdut.xcore.vcas) v(pd)
 
 * PD falls at 100 ns and the window closes 2 us later
 tran 1n 2.1u 0 2n
 set filetype=ascii
 write wakeup.raw time v(xdut.xcore.gate) v(pd)
+
+* the held levels before PD falls
+let gate_off_v = v(xdut.xcore.gate)[0]
+let vcas_off_v = v(xdut.xcore.vcas)[0]
+echo "gate_off_v = $&gate_off_v"
+echo "vcas_off_v = $&vcas_off_v"
 
 * the settled gate bias, from a run with PD low throughout
 alterparam pd = 0

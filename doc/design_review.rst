@@ -376,3 +376,96 @@ Review of the re-range plan
      - At the re-ranged density the gain goes as about the 0.46 power of the
        current, so (16 + B) / 16 already spans about 2.4 dB.
      - rows bias_inside and gain at every corner
+
+Review of the bias-trim landing
+-------------------------------
+
+The landing that put the bias trim to work was read from a clean-clone run, the
+trim bench's logs, the redrawn core's GDS and extraction, and the operating
+points at every corner. The headroom cases below led to the raised cascode gate
+and the power-down pin. D3 and D6 (the two-tone deck's tolerance and the
+macro's input range) belong with the Touchstone views and the transistors'
+linearity and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - M1's Vds - Vdsat at bias code 15 was -3 mV at slow_cold and 16 mV at
+       fast_cold, so the input stage left saturation 5 to 10 dB before the
+       output compressed.
+     - serious
+     - vcas comes from a short, narrow diode (0.32/0.13 um) that tracks M2's
+       Vgs, M2 runs at half M1's current density (64 fingers), and the
+       replica's cascode shares vcas, so the DAC still tracks.
+     - project row m1_margin (at least 100 mV at code 15, every corner, margin
+       bench), ``make crossings``, ``make swing`` (M2 at the tank's trough at
+       the transistors' P1dB)
+   * - D2
+     - The vcas feed sat 93 mV in triode at slow_hot and the replica's M1 and
+       cascode lost saturation at code 15 cold and at the fast hot crossing.
+     - moderate
+     - The feed is a wide PMOS pair of its own in weak inversion, the supply
+       filter is 25 ohm, and every bias device that carries current is judged.
+     - project row bias_margin (at least 50 mV, codes 0 and 15, every corner),
+       rows dac_error and dac_error_mismatch, ``make crossings``
+   * - D4
+     - The cascode node carried 44.9 fF of wiring, 15.8 fF of it to the tank
+       riser above it.
+     - moderate
+     - The cascode band is spaced from M1's source band and M2's drain band,
+       and the riser runs clear of it.
+     - project row cas_wire in signoff/lna_core.toml (at most 25 fF), the trim
+       bench's nf_part figures
+   * - D5
+     - The replica's fingers had one dummy a side, and the no-fill boxes
+       covered only each wire's own layer.
+     - minor
+     - Two dummies a side on the replica, no-fill on the metals under the RF
+       wiring.
+     - DRC, LVS and extraction of the redrawn core; no simulation here sees
+       stress
+
+Review of the whole-macro plan
+------------------------------
+
+The plan for the headroom repair, the power-down pin and the whole macro as one
+drawn cell was read against the landed netlists. The cases on the drawn macro
+(M2, M3 and M5) wait for that drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A raised vcas would put the 24/3 um feed unit about 0.2 V into triode at
+       1.08 V, and vcas would then follow the filtered supply.
+     - serious
+     - A feed of its own in weak inversion. Note that a unit with its gate on
+       the base mirror's diode keeps that diode's 0.23 V of saturation voltage
+       whatever its width, so the pair has its own diode, fed by an NMOS of
+       four reference units' worth.
+     - project rows m1_margin and bias_margin at every corner, ``make
+       crossings``
+   * - M4
+     - Power-down had no IREF path and no hot leakage corner.
+     - serious
+     - The reference diode keeps IREF's path, a PMOS switch cuts the mirrors'
+       rail, and NMOS switches behind R_iso and the bias capacitors hold rep
+       (so M1's gate), vcas and vbn at ground. The off current is read in the
+       supply lead with IREF driven, and OUT sits at a stated level under the
+       supply.
+     - project rows off_current (at most 1 uA) and wakeup (at most 2 us) at
+       every corner, the offstate bench's held levels, the planted fault
+       pd_sink_on, ``make crossings`` at fast MOS, 85 C and 1.32 V

@@ -9,7 +9,7 @@ CORNER ?= typical
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath python)
 
-.PHONY: venv model layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf linearity test signoff check clean
+.PHONY: venv model layout layout-png extract rules trim sim plots bias-sweep crossings noise-rf linearity swing test signoff check clean
 
 # The .pth puts python/ on the venv's path, so signoff's posts and commands find
 # the package without make's PYTHONPATH.
@@ -136,6 +136,33 @@ build/linearity/two_tone_%.txt:
 		{ echo "$$codes" > $@; exit 1; }; \
 	signoff sim benches/linearity.toml two_tone --corner $* $$codes --out build/linearity/$* > $@ 2>&1 || \
 		{ status=$$?; echo "signoff sim two_tone exited with $$status" >> $@; exit $$status; }
+
+# M2's margin at the tank's trough at the transistors' P1dB, at each corner's trim codes, failures recorded
+# too. The codes come from the trim that make linearity left; a corner whose trim log is missing is trimmed
+# here the same way, into build/swing/trim.
+SWING_CORNERS := typical slow_hot slow_cold fast_cold
+SWING_JOBS ?= 3
+SWING_TRIM := build/linearity/trim/spec/trim
+swing: venv model layout
+	rm -rf build/swing
+	mkdir -p build/swing doc/records
+	missing=$$(for corner in $(SWING_CORNERS); do test -f $(SWING_TRIM)/$$corner/command.log || echo $$corner; done); \
+	if [ -n "$$missing" ]; then \
+		signoff sim $(CONFIG) trim --corner $$(echo $$missing | tr ' ' ',') --samples 0 -j $(SWING_JOBS) \
+			--out build/swing/trim > build/swing/trim.txt 2>&1 || echo "signoff sim trim exited with $$?" >> build/swing/trim.txt; \
+	fi
+	-$(MAKE) --no-print-directory -k -j $(SWING_JOBS) $(SWING_CORNERS:%=build/swing/swing_%.txt)
+	echo "# Made by make swing (lna_core extracted): each corner's codes from the trim's log, then signoff sim benches/swing.toml swing --at those codes, at $(SWING_CORNERS)" \
+		> doc/records/swing.txt
+	$(PYTHON) -m ruddertune.swing --record build/swing $(SWING_CORNERS) >> doc/records/swing.txt
+
+# the first line names the trim log, which the record reads back
+build/swing/swing_%.txt:
+	log=$(SWING_TRIM)/$*/command.log; test -f $$log || log=build/swing/trim/spec/trim/$*/command.log; \
+	echo "trim log: $$log" > $@; \
+	codes=$$($(PYTHON) -m ruddertune.linearity --codes $$log 2>&1) || { echo "$$codes" >> $@; exit 1; }; \
+	signoff sim benches/swing.toml swing --corner $* $$codes --out build/swing/$* >> $@ 2>&1 || \
+		{ status=$$?; echo "signoff sim swing exited with $$status" >> $@; exit $$status; }
 
 test: venv model extract
 	$(PYTHON) -m pytest tests

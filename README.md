@@ -137,6 +137,7 @@ That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the ve
 | `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (lna_core extracted) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (lna_core extracted) |
 | `make linearity` | the transistors' two-tone IIP3 at the trim's codes at the four corners beside the model's IIP3 and P1dB, failures too, doc/records/linearity.txt (lna_core extracted; about 15 minutes) |
+| `make swing` | M2's and M1's smallest Vds - Vdsat and the tank's lowest voltage at the transistors' input P1dB, from one 2.45 GHz tone at -26 to -10 dBm at the trim's codes at the four corners, failures too, doc/records/swing.txt (lna_core extracted) |
 | `make noise-rf` | NF with the kit's RF MOS model (rfmode = 1) on M1 and M2 beside the ordinary model, and M1's gate resistance, doc/records/noise_rfmode.txt (schematics) |
 | `make plots` | the datasheet's plots under doc/, from runs of the ac, noise and trim benches under build/plots and the runs of `make linearity` (lna_core extracted) |
 

@@ -1,6 +1,6 @@
 # ruddertune
 
-ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, and the macro holds no logic. After trim the macro gives 16 to 17.5 dB of voltage gain with an NF of 2.1 to 3.1 dB from about 3.2 mW at the typical corner, and its input intercept lies near -6 dBm, well inside what a Bluetooth LE receiver needs of its LNA.
+ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, a PD pin switches the macro off between receive slots, and the macro holds no logic. After trim the macro gives 16 to 17.5 dB of voltage gain with an NF of 2.1 to 3.1 dB from about 3.2 mW at the typical corner, and its input intercept lies near -6 dBm, well inside what a Bluetooth LE receiver needs of its LNA.
 
 The trim procedure in `python/ruddertune/trim.py` runs on a Verilog-A model of the macro. It picks the tank code whose gain peak lies nearest 2.45 GHz on a model card fitted at 1.2 V and 27 C, then the lowest bias code whose gain reaches the specification's 15 dB plus 1 dB on a second card fitted at 1.08 V and 85 C, where the die's gain is lowest. Codes are chosen once per die and held over supply and temperature. Every row is then measured on the transistors at the model's codes.
 
@@ -12,7 +12,8 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
              14.7 nH      |                 |                     |    (Q = 10)          |                 |
              (Q = 30)     |      R_iso 90 kohm (rppd)             +-- decap 57 pF        +-- bank T[2:0]   M4 sink (vbn)
  IREF 100 uA -------------------- replica stack + DAC B[3:0]      |                          (to VDD)
-                          |       vcas diode --> M2 gate          +-- rsil 200 ohm, 10 pF -- VDDF --> bias mirrors
+ PD ----------------------------- mirrors' switch, holds          +-- rsil 25 ohm, 10 pF -- VDDF --> bias mirrors
+                          |       vcas diode --> M2 gate
                           |       M1 source -- Ls 1.5 nH (Q = 10) -- GND
                           |       M1 drain -- M2 cascode -- tank
 ```
@@ -21,17 +22,32 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 
 | Block | File | Contents |
 |---|---|---|
-| Input stage | circuits/lna_amp.spice | Cb in two 1 pF plates, M1 (32 fingers of 4 um) with end dummies, M2 cascode (32 fingers of 4 um) with end dummies and its gate on vcas |
-| Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors, a replica stack of two M1 and two M2 fingers (ratio 16) with a 50 ohm rsil in its source, 90 kohm R_iso in four rppd segments, the vcas diode, the vbn diode, each node decoupled by cmim |
-| Tuning bank | circuits/lna_bank.spice | 2.1 pF fixed plate and seven 0.23 pF switched units (weights 1, 2, 4), PMOS switches on the tank supply node |
+| Input stage | circuits/lna_amp.spice | Cb in two 1 pF plates, M1 (32 fingers of 4 um) with end dummies, M2 cascode (64 fingers of 4 um) with end dummies and its gate on vcas |
+| Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors on a rail that the power-down switch cuts, a replica stack of two M1 and four M2 fingers (ratio 16) with a 50 ohm rsil in its source, 90 kohm R_iso in four rppd segments, the vcas diode (0.32/0.13 um) on a wide PMOS feed of its own, the vbn diode, three power-down holds, each node decoupled by cmim |
+| Tuning bank | circuits/lna_bank.spice | 2.0 pF fixed plate and seven 0.23 pF switched units (weights 1, 2, 4), PMOS switches on the tank supply node |
 | Buffer | circuits/lna_buffer.spice | M3 follower (12 fingers of 4 um), M4 sink at 1.2 mA (L = 1 um) |
-| Supply filter | circuits/lna_filter.spice | 200 ohm rsil and 10 pF cmim feeding the bias mirrors |
+| Supply filter | circuits/lna_filter.spice | 25 ohm rsil and 10 pF cmim feeding the bias mirrors |
 | Tank decoupling | circuits/lna_decap.spice | 57 pF in twelve cmim plates |
 | Core | circuits/lna_core.spice | the input stage, the bias and the bank with the wiring between them; drawn by layout/core.py with layout/amp.py, bias.py and bank.py |
 | Top level | circuits/ruddertune.spice | the core, M1's drawn gate resistance in series with RFIN, the buffer, the filter, the decoupling, the lumped coils of circuits/coils.spice and estimated wire loads outside the core |
 | Model | model/ruddertune.va | Verilog-A model of the macro with both codes as instance parameters and a third-order stage term, compiled by OpenVAF in the build; python/ruddertune/fit.py fits its card from benches/fit_*.sp and benches/compression.sp |
 
 M1 draws 16 times the replica's current, 3.125 (16 + B) uA, so 0.8 mA at bias code 0 and 1.55 mA at code 15. The nominal codes, for a die that has not been trimmed, are T = 4 and B = 15.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input from the off-chip Lg, DC-blocked inside |
+| OUT | output | buffer output into the mixer's 150 fF |
+| IREF | input | 100 uA reference current into the pin, kept flowing in power-down |
+| T0, T1, T2 | input | tank code, T0 the LSB |
+| B0 to B3 | input | bias code, B0 the LSB |
+| PD | input | power-down, high = off: the bias mirrors are cut, M1's gate, vcas and vbn are held at ground, and OUT rises to 0.8 to 1.1 V |
+| VDD | supply | 1.08 to 1.32 V |
+| GND | ground | |
+
+The trim procedure refuses to run with PD high. After PD falls the gate bias settles to 1 % within about 1.1 us.
 
 ## Results
 

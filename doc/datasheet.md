@@ -28,6 +28,7 @@ The core (input stage with Cb, the bias with its DAC, the bank) is drawn by the 
 | IREF | input | 100 uA reference current into the pin |
 | T0, T1, T2 | input | tank code, T0 the LSB; a high bit takes its capacitors out, so the peak rises with the code |
 | B0 to B3 | input | bias code, B0 the LSB; M1 carries 50 uA (16 + B), 0.8 mA at code 0 and 1.55 mA at code 15 |
+| PD | input | power-down, high = off; IREF keeps flowing through the reference, and the off current in the supply lead is at most 1 uA |
 | VDD | supply | 1.08 to 1.32 V |
 | GND | ground | |
 

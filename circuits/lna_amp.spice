@@ -16,14 +16,15 @@ xm1 cas gate src gnd sg13_lv_nmos w=128u l=0.13u ng=32
 xdummy1 src gnd src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 xdummy2 src gnd src gnd sg13_lv_nmos w=4u l=0.13u ng=1
 
-* cascode, 64 fingers of 4 um, twice M1's width
+* cascode, 32 fingers of 8 um, twice M1's width
 * At half M1's current density its Vgs is about 50 mV lower at code 15, which M1's
 * drain and the vcas feed share at 1.08 V. The schematic's NF at slow_hot and code 0
 * fell 0.04 dB with it, at the best tank code, while a narrower M2 lowered the gain
-* and raised NF.
-xm2 drain vcas cas gnd sg13_lv_nmos w=256u l=0.13u ng=64
+* and raised NF. Each finger sits in series with one of M1's, so the cascode node is
+* their shared diffusion and carries no contact.
+xm2 drain vcas cas gnd sg13_lv_nmos w=256u l=0.13u ng=32
 
-* cascode end dummies, off
-xdummy3 cas gnd cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
-xdummy4 cas gnd cas gnd sg13_lv_nmos w=4u l=0.13u ng=1
+* cascode end dummies, off, in the end stacks beside M1's, so on src
+xdummy3 src gnd src gnd sg13_lv_nmos w=8u l=0.13u ng=1
+xdummy4 src gnd src gnd sg13_lv_nmos w=8u l=0.13u ng=1
 .ends lna_amp

@@ -102,10 +102,8 @@ xptrep2 rep pcode vpwr vddf sg13_lv_pmos w=24u l=3u ng=1    $ same unit
 * 0.1 to 0.3 V and the DAC loses 6 to 10 % at this current density.
 xrep1 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ two of M1's 32 fingers, so M1 runs at 16 times 3.125 (16 + B) uA
 xrep2 drep rep srep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrepc1 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ four of M2's 64 fingers
-xrepc2 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrepc3 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
-xrepc4 rep vcas drep gnd sg13_lv_nmos w=4u l=0.13u ng=1    $ same finger
+xrepc1 rep vcas drep gnd sg13_lv_nmos w=8u l=0.13u ng=1    $ two of M2's 32 fingers
+xrepc2 rep vcas drep gnd sg13_lv_nmos w=8u l=0.13u ng=1    $ same finger
 xrdeg srep gnd gnd rsil w=1u l=6u    $ about 50 ohm with its contacts, near 16 times the Ls model's 2.3 ohm, so the ratio holds as M1's source rises
 xcrep rep gnd cap_cmim w=50u l=50u    $ 3.75 pF, settles rep in a few ns
 

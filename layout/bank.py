@@ -33,10 +33,13 @@ VDD_RAIL_Y = (GATE_CAP_Y + GATE_CAP - 0.6, BANK_HEIGHT - 0.5)
 VDD_TM1_Y = (GATE_CAP_Y + GATE_CAP + 1.5, BANK_HEIGHT)
 
 # The fixed plate sets the tank's centre and is retuned after extraction. It grows east
-# and north from a fixed corner, with room for 6 um more, and its bottom plate abuts the
-# last gate plate's, which puts it on vdd.
+# and north from a fixed corner, with room for 6 um more, and a Metal5 strip joins its
+# bottom plate to the last gate plate's, which puts it on vdd. It stands 0.2 um clear of
+# that plate, because at 36.66 um the kit's top plate comes within 0.06 um of the MIM
+# edge, and abutting bottom plates left the two top plates 1.53 um apart (TM1.b).
 FIXED_PLATE = 36.66
-FIXED_X = BANK_FIRST_X + BANK_PITCH * 6 + GATE_CAP / 2 + 1.2
+FIXED_GAP = 0.2
+FIXED_X = BANK_FIRST_X + BANK_PITCH * 6 + GATE_CAP / 2 + 1.2 + FIXED_GAP
 FIXED_Y = UNIT_CAP_Y
 TANK_PIN_X = (FIXED_X + 2.0, FIXED_X + 10.0)
 
@@ -120,6 +123,7 @@ def draw_bank(ly):
     rect(region, ly, "TopMetal1", TANK_STUB_X[0], 0.0, TANK_STUB_X[1], TANK_BUS_Y[0])
     rect(region, ly, "TopMetal1", columns[0] - 9.0, TANK_BUS_Y[0], FIXED_X + 12.0, TANK_BUS_Y[1])
     place(region, device(ly, "cmim", w=f"{FIXED_PLATE}u", l=f"{FIXED_PLATE}u"), FIXED_X, FIXED_Y)
+    rect(region, ly, "Metal5", east_edge - 0.5, GATE_CAP_Y - 0.6, FIXED_X - 0.3, FIXED_Y + FIXED_PLATE + 0.6)
     rect(region, ly, "TopMetal1", TANK_PIN_X[0], FIXED_Y + 20.0, TANK_PIN_X[1], BANK_HEIGHT)
 
     # gate lines under the gate plates, risers to the north edge

@@ -2,7 +2,7 @@
 import argparse
 import os
 
-from draw import PITCH, device_width, extent, finger_x, label, layer, nofill, pads, place, pya, rect, um, via
+from draw import extent, label, layer, nofill, pads, place, pya, rect, um, via
 import amp
 import bank
 import bias
@@ -90,7 +90,7 @@ def draw_core(ly):
     rect(core, ly, "Metal3", BIAS_AT[0], GND_BUS[1], CORE_WIDTH, BIAS_AT[1])
 
     # src strap to the south edge
-    src_x = (AMP_AT[0] + amp.M1_X, AMP_AT[0] + amp.m1_right())
+    src_x = (AMP_AT[0] + amp.ARRAY_X, AMP_AT[0] + amp.array_right())
     rect(core, ly, "TopMetal1", src_x[0], 0.0, src_x[1], AMP_AT[1])
     nofill(core, ly, LOWER_METALS + ["TopMetal1"], src_x[0], 0.0, src_x[1], AMP_AT[1])
 
@@ -117,57 +117,66 @@ CUT = {"Cont": 15.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia
 
 def gate_feed(ly, amp_cell, fingers):
     """M1's gate feed in ohm, from the Cb plates' centres to the fingers' contacts; the fingers' own poly apart."""
-    m1_left = finger_x(amp.M1_X, 1) - 0.15
-    m1_right = finger_x(amp.M1_X, amp.M1_FINGERS - 2) + 0.15
-    m1_width = device_width(amp.M1_FINGERS)
-    strap_box = pya.Box(um(m1_left), um(amp.ROW + 4.0), um(m1_right), um(amp.ROW + amp.GATE_STRAP[1]))
+    strap_left, strap_right = amp.gate_strap_x()
+    strap_height = amp.GATE_STRAP[1] - amp.GATE_STRAP[0]
 
     # Half the current comes from the upper plate across the link and half of each
     # plate, so that path counts a quarter of its resistance.
     gap = amp.CB_PITCH - amp.CB_SIZE
     link = (1 + gap / amp.CB_LINK_WIDTH) * SHEET["TopMetal1"] / 4
-    drop = (amp.CB_Y + amp.CB_SIZE / 2 - amp.ROW - sum(amp.GATE_STRAP) / 2) / m1_width * SHEET["TopMetal1"]
+    drop_width = amp.GATE_DROP_X[1] - amp.GATE_DROP_X[0]
+    drop = (amp.CB_Y + amp.CB_SIZE / 2 - amp.ROW - sum(amp.GATE_STRAP) / 2) / drop_width * SHEET["TopMetal1"]
+
+    # contacts in the pockets over the source strips, vias in the strap
+    pockets = pya.Box(um(strap_left), um(amp.ROW + amp.M1_HEIGHT), um(strap_right), um(amp.ROW + amp.POCKET_POLY[1]))
+    strap = pya.Box(um(strap_left), um(amp.ROW + amp.GATE_STRAP[0]), um(strap_right), um(amp.ROW + amp.GATE_STRAP[1]))
     cuts = 0.0
     for name, resistance in CUT.items():
-        count = (pya.Region(amp_cell.begin_shapes_rec(layer(ly, name))) & pya.Region(strap_box)).count()
+        box = pockets if name == "Cont" else strap
+        count = (pya.Region(amp_cell.begin_shapes_rec(layer(ly, name))) & pya.Region(box)).count()
         if count == 0:
-            raise SystemExit(f"core: no {name} over M1's gate strap")
+            raise SystemExit(f"core: no {name} on M1's gate feed")
         cuts += resistance / count
 
     # The stacked strap counts as a line fed from one end, a third of its end-to-end
     # resistance, although TopVia1 feeds it along its whole length.
     stack_sheet = 1 / sum(1 / SHEET[f"Metal{n}"] for n in range(1, 6))
-    strap = (m1_right - m1_left) / (amp.GATE_STRAP[1] - amp.GATE_STRAP[0]) * stack_sheet / 3
+    line = (strap_right - strap_left) / strap_height * stack_sheet / 3
 
-    # poly from the active edge through the endcap to the bar's contacts, every finger in parallel
-    poly = (0.07 / 0.13 + 0.20 / PITCH) * SHEET["GatPoly"] / fingers
-    finger = 4.0 / 0.13 * SHEET["GatPoly"] / 3 / fingers
-    return link + drop + cuts + strap + poly, finger
+    # Metal1 risers from the pockets up to the strap, all in parallel, each narrowed
+    # beside the cascode contacts
+    narrow = amp.RISER_NARROW_Y[1] - amp.RISER_NARROW_Y[0]
+    conductance = 0.0
+    for pair in range(amp.STACKS // 2 + 1):
+        _, _, (west, east) = amp.pocket_x(pair)
+        wide = amp.GATE_STRAP[0] - amp.POCKET_METAL - narrow
+        narrow_width = min(east - west, amp.RISER_NARROW)
+        conductance += 1 / (SHEET["Metal1"] * (wide / (east - west) + narrow / narrow_width))
+    risers = 1 / conductance
+
+    # poly from the active edge into the pocket bar and across to its contacts, every finger in parallel
+    poly = (0.07 / 0.13 + 0.31 / 0.32) * SHEET["GatPoly"] / fingers
+    finger = amp.M1_HEIGHT / 0.13 * SHEET["GatPoly"] / 3 / fingers
+    return link + drop + cuts + line + risers + poly, finger
 
 
 def cas_width(ly, amp_cell):
-    """Narrowest width in um of the cascode band, summed over its layers.
+    """Narrowest width in um of the cascode node, its diffusion between M1's and M2's gates summed over the stacks.
 
-    Each layer counts only if Via2 joins it to the next along the band's whole length,
-    with no gap between cuts wider than the band itself. The width is sampled every
-    0.1 um from M1's west edge to M2's east edge, inside the band's own strip of the row.
+    Each gap's width is the height of its Activ from the row up, the least of samples
+    every 0.01 um across the gap, so the widening round the cascode contact near the top
+    does not count.
     """
-    x1, x2 = amp.M1_X, amp.m2_right()
-    y1, y2 = amp.ROW + amp.CAS_BAND[0] - 0.3, amp.ROW + amp.CAS_BAND[1] + 0.3
-    cuts = pya.Region(amp_cell.begin_shapes_rec(layer(ly, "Via2"))) & pya.Region(pya.Box(um(x1), um(y1), um(x2), um(y2)))
-    edges = sorted([box.left / 1000 for box in (polygon.bbox() for polygon in cuts.each())] + [x1, x2])
-    gap = max(b - a for a, b in zip(edges, edges[1:]))
-    if gap > amp.CAS_BAND[1] - amp.CAS_BAND[0]:
-        raise SystemExit(f"core: the cas band's Metal2 and Metal3 part for {gap:.2f} um without Via2")
-
+    activ = pya.Region(amp_cell.begin_shapes_rec(layer(ly, "Activ"))).merged()
+    y1, y2 = um(amp.ROW), um(amp.ROW + amp.M2_HEIGHT)
     total = 0.0
-    for name in amp.CAS_LAYERS:
-        shapes = pya.Region(amp_cell.begin_shapes_rec(layer(ly, name))).merged()
+    for x1, x2 in amp.cascode_gaps():
         heights = []
-        for step in range(int(round((x2 - x1) / 0.1))):
-            x = x1 + 0.1 * step
-            cut = shapes & pya.Region(pya.Box(um(x), um(y1), um(x) + 10, um(y2)))
-            heights.append(cut.area() / 10 / 1000)
+        for step in range(int(round((x2 - x1) / 0.01))):
+            x = um(x1) + 10 * step
+            cut = (activ & pya.Region(pya.Box(x, y1, x + 10, y2))).merged()
+            heights.append(max((box.height() for box in (polygon.bbox() for polygon in cut.each())
+                                if box.bottom == y1), default=0) / 1000)
         total += min(heights)
     return total
 
@@ -188,10 +197,10 @@ def main():
 
     # without an extraction the feed counts the drawn fingers
     lines = figures.read_netlist(args.netlist) if args.netlist else None
-    fingers = figures.gate_fingers(lines) if lines else amp.M1_FINGERS - 2
+    fingers = figures.gate_fingers(lines) if lines else amp.STACKS
     feed, finger = gate_feed(ly, amp_cell, fingers)
-    length = AMP_AT[1] + amp.ROW + sum(amp.SOURCE_BAND) / 2
-    width = amp.m1_right() - amp.M1_X
+    length = AMP_AT[1] + amp.ROW + sum(amp.SRC_BAND) / 2
+    width = amp.ARRAY_WIDTH
     cas = cas_width(ly, amp_cell)
     print(f"core_width_um = {CORE_WIDTH:g}")
     print(f"core_height_um = {CORE_HEIGHT:g}")

@@ -22,8 +22,8 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 
 | Block | File | Contents |
 |---|---|---|
-| Input stage | circuits/lna_amp.spice | Cb in two 1 pF plates, M1 (32 fingers of 4 um) with end dummies, M2 cascode (64 fingers of 4 um) with end dummies and its gate on vcas |
-| Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors on a rail that the power-down switch cuts, a replica stack of two M1 and four M2 fingers (ratio 16) with a 50 ohm rsil in its source, 90 kohm R_iso in four rppd segments, the vcas diode (0.32/0.13 um) on a wide PMOS feed of its own, the vbn diode, three power-down holds, each node decoupled by cmim |
+| Input stage | circuits/lna_amp.spice | Cb in two 1 pF plates, M1 (32 fingers of 4 um) and the M2 cascode (32 fingers of 8 um, its gate on vcas) drawn as 32 stacks on a shared diffusion, with a dummy stack at each end |
+| Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors on a rail that the power-down switch cuts, a replica stack of two M1 and two M2 fingers (ratio 16) with a 50 ohm rsil in its source, 90 kohm R_iso in four rppd segments, the vcas diode (0.32/0.13 um) on a wide PMOS feed of its own, the vbn diode, three power-down holds, each node decoupled by cmim |
 | Tuning bank | circuits/lna_bank.spice | 2.0 pF fixed plate and seven 0.23 pF switched units (weights 1, 2, 4), PMOS switches on the tank supply node |
 | Buffer | circuits/lna_buffer.spice | M3 follower (12 fingers of 4 um), M4 sink at 1.2 mA (L = 1 um) |
 | Supply filter | circuits/lna_filter.spice | 25 ohm rsil and 10 pF cmim feeding the bias mirrors |
@@ -136,7 +136,7 @@ The bench board (benches/board.spice) gives the 50 ohm source as an ngspice port
 | fit_input, fit_tank, fit_buffer | run by the trim bench: the input stage at bias codes 0, 8 and 15, the tank at every tank code and the buffer, read at the core's pins with lna_core whole and its real neighbours (benches/surroundings.spice) |
 | bias, bank | M1's current over all 16 bias codes and the DAC error, and the tank's peak at all 8 codes, both on benches/surroundings.spice |
 | core (signoff/lna_core.toml) | voltage gain at 2.45 GHz at the nominal codes, the core extracted and the other blocks as its loads |
-| layout, rules (signoff/lna_core.toml) | the gate feed, the gate net's extracted wiring, the cascode band and the source strap from the drawing; the LU.b tie distance and the wide-line spaces from the GDS |
+| layout, rules (signoff/lna_core.toml) | the gate feed, the gate and cascode nets' extracted wiring, the cascode node's width and the source strap from the drawing; the LU.b tie distance and the wide-line spaces from the GDS |
 | two_tone (benches/linearity.toml) | the transistors' IIP3 from tones at 2.44 and 2.46 GHz at -45 and -35 dBm, the third-order slope and the gate's DC drift |
 | m1_gate | M1 alone at the typical corner: the real part of its gate impedance at 2.45 GHz with the ordinary and the RF model |
 

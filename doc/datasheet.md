@@ -183,13 +183,14 @@ The chosen bias codes (2 and 4) fall between the fitted codes 0, 8 and 15, where
 
 ![lna_core as drawn by the layout scripts](lna_core_layout.png)
 
-The core is 293 x 191 um (55963 um2). The amp region lies at the south-west. M1 and M2 lie in one device row on a shared cascode band, each between dummy fingers, and Cb's two plates stand directly over M1 with their top plates joined in TopMetal1, so the gate net needs no bus. The replica stack sits 4 um west of M1 in the same orientation with its own end dummies, and R_iso's four segments lie above it with both ends at M1's gate strap, so the long wire to the bias region hangs on the replica node behind R_iso. M1's 32 gate fingers are strapped in metal with a contact at every finger pair, and the source strap runs straight down to the src pin. The bias region lies east: the reference, base and trim units in one common-centroid array, each leg point-symmetric about the centre slot and the array ringed by dummy units, and the PMOS mirror units interleaved in a row of their own with the groups centred on the row. The bank spans the north edge, its units mirrored about the tank stub at the centre column, with the fixed plate at the east end. The gate, cascode, tank and RFIN wiring carries the kit's fill-exclusion shapes.
+The core is 293 x 191 um (55963 um2). The amp region lies at the south-west. M1 and M2 are drawn as 32 stacks in one row, each an M1 finger of 4 um in series with an M2 finger of 8 um on a shared diffusion, so the cascode node has no strips of its own. The stacks mirror about their source and drain strips, and a dummy stack with its gates on gnd ends the row on each side. Each stack's piece of the cascode node gets one contact near its top, and a narrow Metal2 line joins them, because LVS would otherwise see 32 separate nodes. Cb's two plates stand directly over the stacks with their top plates joined in TopMetal1, so the gate net needs no bus. The replica stack sits 4 um west of M1 in the same orientation with its own end dummies, and R_iso's four segments lie above it with both ends at M1's gate strap, so the long wire to the bias region hangs on the replica node behind R_iso. M1's 32 gate fingers are joined in pairs over the source strips and strapped in metal with contacts at every pair, M2's in pairs over the drain strips onto the vcas strap, and the source strap runs straight down to the src pin. The bias region lies east: the reference, base and trim units in one common-centroid array, each leg point-symmetric about the centre slot and the array ringed by dummy units, and the PMOS mirror units interleaved in a row of their own with the groups centred on the row. The bank spans the north edge, its units mirrored about the tank stub at the centre column, with the fixed plate at the east end. The gate, cascode, tank and RFIN wiring carries the kit's fill-exclusion shapes.
 
 | Figure from the drawing (layout bench) | Value |
 |---|---|
-| Gate feed from the Cb plates to M1's fingers | 1.07 ohm (at most 2) |
+| Gate feed from the Cb plates to M1's fingers | 0.92 ohm (at most 2) |
 | Along one gate finger, all fingers in parallel | 2.24 ohm |
-| Wiring capacitance of the extracted gate net | 25.7 fF (92 fF in the first drawing) |
-| Cascode band, narrowest width over M1's largest current of 2.0 mA | 2.80 um, 1.40 um per mA (at least 1) |
+| Wiring capacitance of the extracted gate net | 18.6 fF (92 fF in the first drawing) |
+| Wiring capacitance of the extracted cascode node | 0.30 fF (59.2 fF with M1 and M2 side by side) |
+| Cascode node, its diffusion between the gates summed over the stacks, over M1's largest current of 2.0 mA | 128 um, 64 um per mA (at least 1) |
 | Source strap to the src pin | 14.9 um long, 17.64 um wide, 4.1 pH as a flat strip, added to the Ls model |
 | Largest distance from N+ outside a well to a substrate tie (LU.b, 20 um) | 10.00 um (layout/rules.py) |

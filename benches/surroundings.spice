@@ -15,7 +15,7 @@ xfilter vdd vddf 0 lna_filter
 xdecap vdd 0 lna_decap
 
 * M1's gate resistance as the top level places it
-rgate rfin rfin_core 3.30
+rgate rfin rfin_core 3.16
 
 * the top level's estimated wire loads outside the core
 cw_rfin rfin 0 10f

@@ -8,10 +8,10 @@ cwind p n {cw}
 .ends coil
 
 * degeneration coil under M1's source
-* The core's source strap (14.6 um long and 17.64 um wide, as layout/core.py prints it)
-* adds 3.9 pH as a flat strip. Extraction gives no inductance.
+* The core's source strap (13.2 um long and 32.42 um wide, as layout/core.py prints it)
+* adds 2.4 pH as a flat strip. Extraction gives no inductance.
 .subckt coil_ls p n
-lstrap p strap 0.0039n
+lstrap p strap 0.0024n
 x1 strap n coil l=1.5n q=10 cw=5f
 .ends coil_ls
 

@@ -9,7 +9,7 @@ xgate gate vdd cap_cmim w=27u l=27u    $ 1.1 pF, grown with the switch's gate-dr
 .ends lna_bank_unit
 
 .subckt lna_bank tank t0 t1 t2 vdd
-xfixed tank vdd cap_cmim w=36.66u l=36.66u    $ 2.0 pF, puts 2.45 GHz midway between codes 3 and 4 with M2 at 64 fingers
+xfixed tank vdd cap_cmim w=36.66u l=36.66u    $ 2.0 pF, puts 2.45 GHz midway between codes 3 and 4
 
 * weight 1
 xunit0 tank t0 vdd lna_bank_unit

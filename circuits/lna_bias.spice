@@ -123,7 +123,7 @@ xriso4 riso_c gate gnd rppd w=0.5u l=44u    $ same segment
 xncas pcas iref gnd gnd sg13_lv_nmos w=16u l=4u ng=4    $ four reference units' worth, 25 uA
 xpcasd pcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ weak inversion, about 0.1 V of saturation voltage
 xpcas vcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ same as its diode
-xmcas vcas vcas gnd gnd sg13_lv_nmos w=0.32u l=0.13u ng=1    $ vcas = M2's Vgs plus 0.27 to 0.31 V
+xmcas vcas vcas gnd gnd sg13_lv_nmos w=0.36u l=0.13u ng=1    $ vcas = M2's Vgs plus about 0.3 V at code 15
 xccas vcas gnd cap_cmim w=36u l=36u    $ 1.95 pF, RF ground for M2's gate
 
 * M4 bias

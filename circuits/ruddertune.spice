@@ -7,7 +7,7 @@
 * The feed from the Cb plates and the fingers' own poly, as layout/core.py prints them
 * (gate_feed_ohm plus gate_finger_ohm). In series with RFIN it makes the same noise
 * and loss as at the gate, because Cb is a short at 2.45 GHz.
-rgate rfin rfin_core 3.30
+rgate rfin rfin_core 3.16
 
 * input stage, bias and bank
 xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 pd vbn vddf vdd gnd lna_core

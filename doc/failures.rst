@@ -299,9 +299,9 @@ fast_cold (PSP's own vds and vdss at the end of a 2 ns transient, schematics).
 The diode runs at a high overdrive, so its voltage rises with temperature
 (0.78 V at -20 C, 0.84 V at 85 C) while M2's Vgs falls, and the cold corners
 lose the most. The replica's M1 slice followed it at -18 mV. We replaced the
-diode by a short, narrow one (0.32/0.13 um at 25 uA) whose Vgs tracks M2's over
-process and temperature, so M1 keeps 116 to 128 mV at code 15 at the four
-corners on the schematics.
+diode by a short, narrow one (0.36/0.13 um at 25 uA) whose Vgs tracks M2's over
+process and temperature, so M1 keeps 116 to 126 mV at code 15 at the four
+corners (margin bench, extracted core).
 
 vcas feed from the base mirror
 ------------------------------
@@ -347,3 +347,18 @@ The 200 ohm filter dropped 60 to 70 mV at 1.08 V and code 15, all of it out of
 the vcas feed's headroom. At 25 ohm it drops under 10 mV. Supply rejection at
 2.45 GHz rose 0.2 dB and NF fell 0.01 dB (schematics, typical and slow_hot,
 code 15), because the 10 pF still does the filtering at the carrier.
+
+Cascode node wiring set by the transistors' own strips
+------------------------------------------------------
+
+Spacing the cascode band 1.9 um from M1's source band and M2's drain band, and
+moving the tank riser east of M2, took the cascode net's extracted wiring from
+44.9 to 59.2 fF, not under 25 fF: 31.9 fF to tank and 16.2 fF to src (layout
+bench on the redrawn core). The bands had given only about 2.4 fF. The rest is
+the PCells' own Metal1 contact strips, whose drain and source strips run 0.35 um
+apart for each finger's full 4 um, about 0.5 fF a finger, and M2's 64 fingers
+doubled the tank share. M1 and M2 are now drawn by hand as 32 stacks, M1's
+4 um gate and M2's 8 um gate on one diffusion, so the cascode node is that
+shared diffusion. It still needs one contact a stack on a thin Metal2 tie,
+because LVS sees 32 separate nodes otherwise. The wiring is now 0.30 fF, and the
+node's diffusion counts in the devices' junction areas.

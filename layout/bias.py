@@ -263,7 +263,7 @@ def draw_bias(ly):
 
     # vbn and vcas diodes beside the switch column's tie
     diode_via = via(ly, "GatPoly", "Metal1", 1, 1)
-    diodes = [("vbn", "2u", "1u", 2.0, 1.0, 56.0), ("vcas", "0.32u", "0.13u", 0.32, 0.13, 50.5)]
+    diodes = [("vbn", "2u", "1u", 2.0, 1.0, 56.0), ("vcas", "0.36u", "0.13u", 0.36, 0.13, 50.5)]
     bridge = {}
     for net, width, length, height, gate_length, y in diodes:
         x = 140.5

@@ -65,7 +65,7 @@ IREF = 100e-6
 # the lumped coils of circuits/coils.spice, at Q = 10 and 2.45 GHz; Ls with the source strap
 LOAD_COIL = {"l_load": 1.2e-9, "r_load": 15.394e9 * 1.2e-9 / 10, "cw_load": 30e-15}
 LS_LOSS = 15.394e9 * 1.5e-9 / 10
-LS = 1.5e-9 + 3.9e-12
+LS = 1.5e-9 + 2.4e-12
 
 # the bench board's source as benches/surroundings.spice repeats it: 50 ohm port, Lg at Q = 30, pad
 BOARD = {"lg": 14.7e-9, "r_lg": 15.394e9 * 14.7e-9 / 30, "pad": 50e-15}

@@ -9,7 +9,7 @@ xcore rfin_core src tank iref b0 b1 b2 b3 t0 t1 t2 pd vbn vddf vdd 0 lna_core
 vls src src_coil 0
 xls src_coil 0 coil_ls
 xload tank vdd coil_load
-xbuffer tank out vbn buffer_vdd 0 lna_buffer
+xbuffer tank out vbn pd buffer_vdd 0 lna_buffer
 vbuffer vdd buffer_vdd 0
 xfilter vdd vddf 0 lna_filter
 xdecap vdd 0 lna_decap

@@ -17,7 +17,7 @@ xls src gnd coil_ls
 xload tank vdd coil_load
 
 * buffer into the mixer
-xbuffer tank out vbn vdd gnd lna_buffer
+xbuffer tank out vbn pd vdd gnd lna_buffer
 
 * supply filter and tank decoupling
 xfilter vdd vddf gnd lna_filter

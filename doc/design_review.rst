@@ -401,9 +401,11 @@ linearity and are not covered yet.
        fast_cold, so the input stage left saturation 5 to 10 dB before the
        output compressed.
      - serious
-     - vcas comes from a short, narrow diode (0.32/0.13 um) that tracks M2's
-       Vgs, M2 runs at half M1's current density (64 fingers), and the
-       replica's cascode shares vcas, so the DAC still tracks.
+     - vcas comes from a short, narrow diode (0.36/0.13 um) that tracks M2's
+       Vgs, M2 runs at half M1's current density (256 um), and the replica's
+       cascode shares vcas, so the DAC still tracks. M1 keeps 116 to 126 mV
+       at code 15. On signal the cascode node still dips about 0.15 V at the
+       current peaks, so M1 leaves saturation a few dB before P1dB.
      - project row m1_margin (at least 100 mV at code 15, every corner, margin
        bench), ``make crossings``, ``make swing`` (M2 at the tank's trough at
        the transistors' P1dB)
@@ -419,8 +421,10 @@ linearity and are not covered yet.
      - The cascode node carried 44.9 fF of wiring, 15.8 fF of it to the tank
        riser above it.
      - moderate
-     - The cascode band is spaced from M1's source band and M2's drain band,
-       and the riser runs clear of it.
+     - Spacing the band alone gave 59.2 fF, because the PCells' own contact
+       strips hold most of it. M1 and M2 are drawn by hand as 32 stacks on a
+       shared diffusion, so the cascode node has one contact a stack and
+       0.30 fF of wiring.
      - project row cas_wire in signoff/lna_core.toml (at most 25 fF), the trim
        bench's nf_part figures
    * - D5
@@ -464,8 +468,9 @@ drawn cell was read against the landed netlists. The cases on the drawn macro
      - The reference diode keeps IREF's path, a PMOS switch cuts the mirrors'
        rail, and NMOS switches behind R_iso and the bias capacitors hold rep
        (so M1's gate), vcas and vbn at ground. The off current is read in the
-       supply lead with IREF driven, and OUT sits at a stated level under the
-       supply.
+       supply lead with IREF driven. The sink alone still leaked 1.2 uA at
+       fast MOS and 85 C, so a PMOS switch in the follower's drain is cut too,
+       and OUT falls to ground.
      - project rows off_current (at most 1 uA) and wakeup (at most 2 us) at
        every corner, the offstate bench's held levels, the planted fault
        pd_sink_on, ``make crossings`` at fast MOS, 85 C and 1.32 V

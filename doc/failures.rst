@@ -362,3 +362,16 @@ doubled the tank share. M1 and M2 are now drawn by hand as 32 stacks, M1's
 shared diffusion. It still needs one contact a stack on a thin Metal2 tie,
 because LVS sees 32 separate nodes otherwise. The wiring is now 0.30 fF, and the
 node's diffusion counts in the devices' junction areas.
+
+Off current at the fast, hot crossing
+-------------------------------------
+
+With the bias cut and vbn held at ground, the off current was 0.002 to 0.1 uA
+at the four corners but 1.22 uA at fast MOS, 85 C and 1.08 V (``make
+crossings``) and 1.39 uA at 1.32 V on the schematics. About 1.07 uA of it was
+the sink, 96 um at L = 1 um, leaking at zero Vgs with the full supply across it.
+A 96 um PMOS switch in the follower's drain, off with PD high, puts a second off
+device in that path: 0.50 uA at 1.08 V and 0.62 uA at 1.32 V at fast MOS and
+85 C. It costs 0.01 dB of NF and 0.015 dB of gain at slow_hot (extracted core,
+trimmed codes). The mirrors' switch went from L = 0.13 to 0.2 um in the same
+step, which cut its own leakage to a quarter.

@@ -1,10 +1,4 @@
-"""Saturation margins of M1, M2 and the bias devices at bias codes 0 and 15.
-
-One deck runs a short transient at each code and prints every MOS device's PSP
-operating point. We find the devices in our own flat copy of the netlist, so the
-same code reads the schematic core (xdut.xcore.xamp.xm1) and Magic's flat
-extraction (xdut.xcore.x14), and tell them apart by the nets on their terminals.
-"""
+"""Saturation margins of M1, M2 and the bias devices at bias codes 0 and 15."""
 
 from __future__ import annotations
 
@@ -162,6 +156,10 @@ class Device:
 
 def flatten(library: Library, core: str = CORE) -> list[Device]:
     """Every MOS device under the top level, with its nets named as the flat extraction of the core names them.
+
+    We flatten the netlist ourselves, so the same code reads the schematic core
+    (xdut.xcore.xamp.xm1) and Magic's flat extraction (xdut.xcore.x14), and tells
+    the devices apart by the nets on their terminals.
 
     A net inside the core is named by its shortest name there, with the dots of the
     hierarchy turned into underscores (xbias.rep becomes xbias_rep, as Magic writes it).

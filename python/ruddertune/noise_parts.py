@@ -103,7 +103,7 @@ SCHEMATIC_BLOCKS = (("xamp.xm1", "m1"), ("xamp.xdummy1", "m1"), ("xamp.xdummy2",
                     ("xamp.xdummy", "cascode"), ("xbias.xriso", "r_iso"), ("xbank.", "tank"), ("xbias.", "bias"))
 # the PD pin's 1 kohm drive counts with the trim pins'
 TOP_BLOCKS = (("rlg", "lg"), ("xdut.rgate", "gate_resistance"), ("xdut.xls.", "ls"), ("xdut.xload.", "tank"),
-              ("xdut.xbuffer.xm3.", "follower"), ("xdut.xbuffer.xm4.", "sink"), ("xdut.xfilter.", "supply"),
+              ("xdut.xbuffer.xm3.", "follower"), ("xdut.xbuffer.xpdf.", "follower"), ("xdut.xbuffer.xm4.", "sink"), ("xdut.xfilter.", "supply"),
               ("xdut.xdecap.", "supply"), ("rsup", "supply"), ("rb", "trim_pins"), ("rt", "trim_pins"),
               ("rpd", "trim_pins"))
 

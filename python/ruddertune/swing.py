@@ -1,9 +1,4 @@
-"""M2's and M1's saturation margins at the tank's trough, read at the transistors' input P1dB.
-
-One deck drives a 2.45 GHz tone at each level from -26 to -10 dBm, as the tran deck
-does, and saves the tank, the cascode node and PSP's vds and vdss of every M1 and M2
-finger. The gain of the fundamental gives P1dB, and the margins are read there.
-"""
+"""M2's and M1's saturation margins at the tank's trough, read at the transistors' input P1dB."""
 
 from __future__ import annotations
 

@@ -25,7 +25,7 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and
 | Input stage | circuits/lna_amp.spice | Cb in two 1 pF plates, M1 (32 fingers of 4 um) and the M2 cascode (32 fingers of 8 um, its gate on vcas) drawn as 32 stacks on a shared diffusion, with a dummy stack at each end |
 | Bias | circuits/lna_bias.spice | 100 uA reference, DAC of 47 separate 4/4 um units, base and trim PMOS mirrors on a rail that the power-down switch cuts, a replica stack of two M1 and two M2 fingers (ratio 16) with a 50 ohm rsil in its source, 90 kohm R_iso in four rppd segments, the vcas diode (0.32/0.13 um) on a wide PMOS feed of its own, the vbn diode, three power-down holds, each node decoupled by cmim |
 | Tuning bank | circuits/lna_bank.spice | 2.0 pF fixed plate and seven 0.23 pF switched units (weights 1, 2, 4), PMOS switches on the tank supply node |
-| Buffer | circuits/lna_buffer.spice | M3 follower (12 fingers of 4 um), M4 sink at 1.2 mA (L = 1 um) |
+| Buffer | circuits/lna_buffer.spice | M3 follower (12 fingers of 4 um) with a power-down switch in its drain, M4 sink at 1.2 mA (L = 1 um) |
 | Supply filter | circuits/lna_filter.spice | 25 ohm rsil and 10 pF cmim feeding the bias mirrors |
 | Tank decoupling | circuits/lna_decap.spice | 57 pF in twelve cmim plates |
 | Core | circuits/lna_core.spice | the input stage, the bias and the bank with the wiring between them; drawn by layout/core.py with layout/amp.py, bias.py and bank.py |
@@ -43,7 +43,7 @@ M1 draws 16 times the replica's current, 3.125 (16 + B) uA, so 0.8 mA at bias co
 | IREF | input | 100 uA reference current into the pin, kept flowing in power-down |
 | T0, T1, T2 | input | tank code, T0 the LSB |
 | B0 to B3 | input | bias code, B0 the LSB |
-| PD | input | power-down, high = off: the bias mirrors are cut, M1's gate, vcas and vbn are held at ground, and OUT rises to 0.8 to 1.1 V |
+| PD | input | power-down, high = off: the bias mirrors and the follower's drain are cut, M1's gate, vcas and vbn are held at ground, and OUT falls to ground (at most 0.21 V) |
 | VDD | supply | 1.08 to 1.32 V |
 | GND | ground | |
 

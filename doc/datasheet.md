@@ -10,12 +10,12 @@ ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 fo
             (Q = 30)      |                                |                    |   (Q = 10)           |               |              (150 fF)
                           |              R_iso 90 kohm (rppd)                   +-- decap 57 pF        +-- bank T[2:0] M4 sink (vbn)
  IREF 100 uA -------------------- replica stack + DAC B[3:0]                    |                        (to VDD)
-                          |       vcas diode --> M2 gate                        +-- rsil 200 ohm, 10 pF -- VDDF --> bias mirrors
+                          |       vcas diode --> M2 gate                        +-- rsil 25 ohm, 10 pF -- VDDF --> bias mirrors
                           |       M1 source -- Ls 1.5 nH (Q = 10) -- GND
                           |       M1 drain -- M2 cascode -- tank
 ```
 
-The input stage is a cascode (M1, M2) with inductive source degeneration, so the real part of the input comes from the stage itself and not from a noisy resistor. Lg, Ls and the gate capacitance resonate at 2.45 GHz, and the DC block Cb is two 1 pF plates. M1's bias comes through R_iso from a replica stack, two fingers of M1 under two fingers of M2 at the same current density. The cascode gate (vcas) comes from a diode rather than the supply, so M1's drain and the replica's drain both sit at vcas less the cascode's Vgs and the ratio of 16 holds at every code, corner and supply. The replica's current is the 100 uA reference mirrored by a DAC of 4/4 um units, so M1 carries 50 uA (16 + B). The load is a 1.2 nH coil with a fixed 2.1 pF plate and seven switched 0.23 pF units in binary weights. A source follower at 1.2 mA drives the mixer's 150 fF, and an rsil and cmim filter feeds the bias mirrors from the supply.
+The input stage is a cascode (M1, M2) with inductive source degeneration, so the real part of the input comes from the stage itself and not from a noisy resistor. Lg, Ls and the gate capacitance resonate at 2.45 GHz, and the DC block Cb is two 1 pF plates. M1's bias comes through R_iso from a replica stack, two fingers of M1 under two fingers of M2 at the same current density. The cascode gate (vcas) comes from a short, narrow diode on a wide PMOS feed of its own rather than from the supply, so M1's drain and the replica's drain both sit at vcas less the cascode's Vgs, about 0.3 V up at code 15, and the ratio of 16 holds at every code, corner and supply. M2 is twice M1's width, which lowers its Vgs and leaves M1 at least 116 mV of Vds - Vdsat at code 15. The replica's current is the 100 uA reference mirrored by a DAC of 4/4 um units, so M1 carries 50 uA (16 + B). The load is a 1.2 nH coil with a fixed 2.0 pF plate and seven switched 0.23 pF units in binary weights. A source follower at 1.2 mA drives the mixer's 150 fF, and an rsil and cmim filter feeds the bias mirrors from the supply. With PD high a PMOS switch cuts the mirrors' rail, another cuts the follower's drain, and NMOS switches hold M1's bias, vcas and vbn at ground, while IREF keeps its path through the reference.
 
 The core (input stage with Cb, the bias with its DAC, the bank) is drawn by the scripts under layout/ and extracted. The buffer, the supply filter and the tank decoupling are schematics with estimated wire loads, and Ls and the load coil are lumped models with a Q of 10 in the macro's netlist. M1's gate feed and the poly of its fingers (3.31 ohm, as the layout script prints them) stand in the top level as a resistor in series with RFIN, because capacitance-only extraction sees no resistance.
 
@@ -183,7 +183,7 @@ The chosen bias codes (2 and 4) fall between the fitted codes 0, 8 and 15, where
 
 ![lna_core as drawn by the layout scripts](lna_core_layout.png)
 
-The core is 293 x 191 um (55963 um2). The amp region lies at the south-west. M1 and M2 are drawn as 32 stacks in one row, each an M1 finger of 4 um in series with an M2 finger of 8 um on a shared diffusion, so the cascode node has no strips of its own. The stacks mirror about their source and drain strips, and a dummy stack with its gates on gnd ends the row on each side. Each stack's piece of the cascode node gets one contact near its top, and a narrow Metal2 line joins them, because LVS would otherwise see 32 separate nodes. Cb's two plates stand directly over the stacks with their top plates joined in TopMetal1, so the gate net needs no bus. The replica stack sits 4 um west of M1 in the same orientation with its own end dummies, and R_iso's four segments lie above it with both ends at M1's gate strap, so the long wire to the bias region hangs on the replica node behind R_iso. M1's 32 gate fingers are joined in pairs over the source strips and strapped in metal with contacts at every pair, M2's in pairs over the drain strips onto the vcas strap, and the source strap runs straight down to the src pin. The bias region lies east: the reference, base and trim units in one common-centroid array, each leg point-symmetric about the centre slot and the array ringed by dummy units, and the PMOS mirror units interleaved in a row of their own with the groups centred on the row. The bank spans the north edge, its units mirrored about the tank stub at the centre column, with the fixed plate at the east end. The gate, cascode, tank and RFIN wiring carries the kit's fill-exclusion shapes.
+The core is 320 x 191 um (61120 um2). The amp region lies at the south-west. M1 and M2 are drawn as 32 stacks in one row, each an M1 finger of 4 um in series with an M2 finger of 8 um on a shared diffusion, so the cascode node has no strips of its own. The stacks mirror about their source and drain strips, and a dummy stack with its gates on gnd ends the row on each side. Each stack's piece of the cascode node gets one contact near its top, and a narrow Metal2 line joins them, because LVS would otherwise see 32 separate nodes. Cb's two plates stand directly over the stacks with their top plates joined in TopMetal1, so the gate net needs no bus. The replica stack sits 4 um west of M1 in the same orientation with its own end dummies, and R_iso's four segments lie above it with both ends at M1's gate strap, so the long wire to the bias region hangs on the replica node behind R_iso. M1's 32 gate fingers are joined in pairs over the source strips and strapped in metal with contacts at every pair, M2's in pairs over the drain strips onto the vcas strap, and the source strap runs straight down to the src pin. The bias region lies east: the reference, base and trim units in one common-centroid array, each leg point-symmetric about the centre slot and the array ringed by dummy units, and the PMOS mirror units interleaved in a row of their own with the groups centred on the row. The bank spans the north edge, its units mirrored about the tank stub at the centre column, with the fixed plate at the east end. The gate, cascode, tank and RFIN wiring carries the kit's fill-exclusion shapes.
 
 | Figure from the drawing (layout bench) | Value |
 |---|---|

@@ -72,7 +72,7 @@ SWEEP_CODES := $(shell seq -s, 0 15)
 bias-sweep: venv model layout
 	mkdir -p doc/records
 	echo "# Made by make bias-sweep: S11 and NF at every bias code (lna_core extracted)" > doc/records/bias_sweep.txt
-	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=6 --at bias_code=$(SWEEP_CODES) \
+	signoff sim $(CONFIG) sparam noise --corner slow_hot --at tank_code=5 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/slow_hot >> doc/records/bias_sweep.txt
 	signoff sim $(CONFIG) sparam noise --corner fast_cold --at tank_code=1 --at bias_code=$(SWEEP_CODES) \
 		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt

@@ -375,3 +375,18 @@ device in that path: 0.50 uA at 1.08 V and 0.62 uA at 1.32 V at fast MOS and
 85 C. It costs 0.01 dB of NF and 0.015 dB of gain at slow_hot (extracted core,
 trimmed codes). The mirrors' switch went from L = 0.13 to 0.2 um in the same
 step, which cut its own leakage to a quarter.
+
+Replica cascode at the fast, hot crossing
+-----------------------------------------
+
+The replica's cascode has its drain on rep, which is M1's gate voltage, and its
+source on drep, which sits on M1's drain so that the DAC tracks. At bias code 0,
+fast MOS, 85 C and 1.08 V, M1's Vgs is only 0.46 V, so the cascode's
+Vds - Vdsat reads -57 mV with the first 1u/2u vcas diode, -34 mV with the
+0.32/0.13 um diode and -34 mV with the 0.36/0.13 um diode (``make crossings``
+on the extracted core, margin bench), against the 50 mV that every bias device
+keeps at the four sign-off corners. Lowering vcas far enough to clear it takes
+M1's margin at code 15 under 100 mV at the same crossing. A separate, lower gate
+for the replica's cascode would clear both, at the cost of the replica's drain
+no longer sitting on M1's drain, so it is left as a listed miss at the
+crossing.

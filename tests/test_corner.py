@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from ruddertune import corner, trim
@@ -52,3 +54,21 @@ def test_trim_without_a_corner_fails(monkeypatch, capsys):
     assert trim.main(["trim"]) == 2
     assert trim.main(["trim", "--corner", "nocorner"]) == 2
     assert "nocorner" in capsys.readouterr().err
+
+
+def test_ngspice_log_keeps_printed_lines_whole(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* log order\nr1 1 0 1k\nv1 1 0 1\n.control\nop\n"
+                    + "".join(f"echo \"value_{index} = {index}.25\"\n" for index in range(400))
+                    + "let broken = v(nowhere)\n.endc\n.end\n")
+    log = tmp_path / "run.log"
+    assert corner.ngspice(deck, log) == 0
+    lines = log.read_text().splitlines()
+    printed = [line for line in lines if line.startswith("value_")]
+    assert printed == [f"value_{index} = {index}.25" for index in range(400)]
+    errors = [number for number, line in enumerate(lines) if "nowhere" in line]
+    assert errors and min(errors) > lines.index("value_399 = 399.25")

@@ -220,7 +220,7 @@ def test_pd_high_is_refused_before_any_simulation(tmp_path, monkeypatch, capsys,
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(trim.subprocess, "run", no_simulation)
+    monkeypatch.setattr(trim.corner, "ngspice", no_simulation)
     monkeypatch.setattr(trim, "fit_cards", no_simulation)
     assert trim.main(["trim"]) == 2
     assert "PD is high" in capsys.readouterr().err
@@ -228,7 +228,7 @@ def test_pd_high_is_refused_before_any_simulation(tmp_path, monkeypatch, capsys,
 
 
 def test_a_pd_level_that_is_no_number_is_refused(monkeypatch):
-    monkeypatch.setattr(trim.subprocess, "run", no_simulation)
+    monkeypatch.setattr(trim.corner, "ngspice", no_simulation)
     assert "not a number" in trim.power_down({"SIGNOFF_PD": "high"})
 
 

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -104,3 +105,16 @@ def prepare(name: str, folder: Path) -> tuple[Path, Path]:
     header_path.write_text(header(name))
     netlist_path.write_text(netlist())
     return header_path, netlist_path
+
+
+def ngspice(deck: Path, log: Path) -> int:
+    """Runs one deck in batch mode in its own folder; returns ngspice's exit code.
+
+    ngspice block-buffers stdout into a file but not stderr, so a shared file can
+    get a stderr note in the middle of a printed 'name = value' line. The log
+    holds stdout whole, then stderr.
+    """
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True,
+                            errors="replace")
+    log.write_text(result.stdout + result.stderr)
+    return result.returncode

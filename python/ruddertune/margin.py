@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -424,12 +423,11 @@ def run(header: Path, netlist: Path, folder: Path) -> tuple[dict[str, float], li
     path.write_text(deck(header, netlist, mos))
     log = folder / "margin.log"
     try:
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        returncode = corner.ngspice(path, log)
     except FileNotFoundError:
         raise MarginError("ngspice is not installed") from None
-    if result.returncode != 0:
-        raise MarginError(f"{path}: ngspice exit {result.returncode}")
+    if returncode != 0:
+        raise MarginError(f"{path}: ngspice exit {returncode}")
 
     return margins(groups, load(folder, mos))
 

@@ -4,14 +4,13 @@ from __future__ import annotations
 
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import figures, linearity, margin, rf
+from . import corner, figures, linearity, margin, rf
 
 LEVELS_DBM = tuple(range(-26, -8, 2))
 SOURCE_OHMS = 50.0
@@ -244,12 +243,11 @@ def run(header: Path, netlist: Path, folder: Path) -> tuple[Compression, list[Le
     path.write_text(deck(header, netlist, cascode, groups.m2 + groups.m1))
     log = folder / "swing.log"
     try:
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        returncode = corner.ngspice(path, log)
     except FileNotFoundError:
         raise SwingError("ngspice is not installed") from None
-    if result.returncode != 0:
-        raise SwingError(f"{path}: ngspice exit {result.returncode}")
+    if returncode != 0:
+        raise SwingError(f"{path}: ngspice exit {returncode}")
 
     levels = load(folder, groups, cascode)
     return compression(levels), levels, groups

@@ -19,7 +19,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -173,9 +172,7 @@ class Simulator:
             f"{body}")
         log = folder / "run.log"
         try:
-            with log.open("w") as output:
-                result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                        stderr=subprocess.STDOUT)
+            returncode = corner.ngspice(deck, log)
         except FileNotFoundError:
             raise TrimError("ngspice is not installed") from None
 
@@ -183,8 +180,8 @@ class Simulator:
         text = log.read_text(errors="replace")
         errors = [line for line in text.splitlines()
                   if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "out of bounds" in line]
-        if result.returncode != 0 or errors:
-            raise TrimError(f"{deck}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'})")
+        if returncode != 0 or errors:
+            raise TrimError(f"{deck}: ngspice failed ({errors[0] if errors else f'exit {returncode}'})")
         return folder
 
     def scan(self, name: str, header: Path, codes: tuple[int, ...], vary: str, tank_code: int,

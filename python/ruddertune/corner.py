@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -118,3 +119,15 @@ def ngspice(deck: Path, log: Path) -> int:
                             errors="replace")
     log.write_text(result.stdout + result.stderr)
     return result.returncode
+
+
+def command_setup(bench: str, argv: list[str]) -> tuple[Path, Path, Path]:
+    """Header, netlist and run folder of a command bench: signoff's under signoff, else from --corner NAME."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    if len(argv) == 3 and argv[1] == "--corner":
+        folder = ROOT / "build" / bench / argv[2]
+        shutil.rmtree(folder, ignore_errors=True)
+        return (*prepare(argv[2], folder), folder)
+    raise CornerError(f"usage: python -m ruddertune.{bench} --corner NAME (or through signoff)")

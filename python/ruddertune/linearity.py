@@ -311,12 +311,18 @@ def corner_record(folder: Path, corner: str) -> tuple[list[str], list[str], bool
     return row, notes, held
 
 
-def record(folder: Path, corners: list[str]) -> tuple[str, bool]:
-    """The table of every corner, failures included, and whether all held."""
-    lines = [READING, "", "| " + " | ".join(RECORD_COLUMNS) + " |", "|" + "---|" * len(RECORD_COLUMNS)]
+def record(folder: Path, corners: list[str], read=None, reading: str = READING,
+           columns: tuple[str, ...] | list[str] = RECORD_COLUMNS) -> tuple[str, bool]:
+    """The table of every corner, failures included, and whether all held.
+
+    read(folder, corner) gives a corner's row, notes and whether it held; make
+    swing's record passes its own.
+    """
+    read = read or corner_record
+    lines = [reading, "", "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     notes, held = [], True
     for corner in corners:
-        row, corner_notes, corner_held = corner_record(folder, corner)
+        row, corner_notes, corner_held = read(folder, corner)
         lines.append("| " + " | ".join(row) + " |")
         notes += corner_notes
         held = held and corner_held

@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -435,17 +434,7 @@ def run(header: Path, netlist: Path, folder: Path) -> tuple[dict[str, float], li
 def main(argv: list[str]) -> int:
     """Under signoff the corner comes from its environment; on its own, from --corner NAME."""
     try:
-        if "SIGNOFF_HEADER" in os.environ:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        elif len(argv) == 3 and argv[1] == "--corner":
-            folder = ROOT / "build" / "margin" / argv[2]
-            shutil.rmtree(folder, ignore_errors=True)
-            header, netlist = corner.prepare(argv[2], folder)
-        else:
-            print("usage: python -m ruddertune.margin --corner NAME (or through signoff)", file=sys.stderr)
-            return 2
+        header, netlist, folder = corner.command_setup("margin", argv)
     except (KeyError, corner.CornerError) as error:
         print(f"margin: {error}", file=sys.stderr)
         return 2

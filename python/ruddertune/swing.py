@@ -331,14 +331,7 @@ def corner_record(folder: Path, corner: str) -> tuple[list[str], list[str], bool
 
 def record(folder: Path, corners: list[str]) -> tuple[str, bool]:
     """The table of every corner, failures included, and whether all held."""
-    lines = [READING, "", "| " + " | ".join(RECORD_COLUMNS) + " |", "|" + "---|" * len(RECORD_COLUMNS)]
-    notes, held = [], True
-    for corner in corners:
-        row, corner_notes, corner_held = corner_record(folder, corner)
-        lines.append("| " + " | ".join(row) + " |")
-        notes += corner_notes
-        held = held and corner_held
-    return "\n".join(lines + [""] + notes) + "\n", held
+    return linearity.record(folder, corners, corner_record, READING, RECORD_COLUMNS)
 
 
 def main(argv: list[str]) -> int:

@@ -18,7 +18,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -443,17 +442,7 @@ def main(argv: list[str]) -> int:
         return 2
 
     try:
-        if "SIGNOFF_HEADER" in os.environ:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        elif len(argv) == 3 and argv[1] == "--corner":
-            folder = ROOT / "build" / "trim" / argv[2]
-            shutil.rmtree(folder, ignore_errors=True)
-            header, netlist = corner.prepare(argv[2], folder)
-        else:
-            print("usage: python -m ruddertune.trim --corner NAME (or through signoff)", file=sys.stderr)
-            return 2
+        header, netlist, folder = corner.command_setup("trim", argv)
     except (KeyError, corner.CornerError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2

@@ -129,6 +129,9 @@ The bench board (benches/board.spice) gives the 50 ohm source as an ngspice port
 | ac | gain_db at 2.45 GHz, fpeak_mhz, buffer_gain_db, OUT's DC level and the supply current |
 | tran | gain_db of a 2.45 GHz tone from the operating point, the gate bias it started from, idle power |
 | startup | settle_us: a 100 ns supply and IREF ramp to the gate bias within 1 % |
+| margin | M1's, M2's and every bias device's Vds - Vdsat from PSP's own vds and vdss at the end of a 2 ns transient at bias codes 0 and 15, the smallest bias margin with its device |
+| offstate | the supply lead's current with PD high and IREF driven, and the held vbn and OUT |
+| wakeup | wake_us: PD falling to the gate bias within 1 % of its final value, and the held gate and vcas before it |
 | noise, sparam, supply, stability, power | nf_db, s11_db and s21_db, rejection_db, mu_min, power_mw |
 | noise_parts | every device's noise at OUT, which the trim bench groups into each block's share of F - 1 (nf_part_*) |
 | compression | the gain of one 2.45 GHz tone at -30 and -18 dBm, from which the trim bench fits the model's gm3 |
@@ -138,6 +141,7 @@ The bench board (benches/board.spice) gives the 50 ohm source as an ngspice port
 | core (signoff/lna_core.toml) | voltage gain at 2.45 GHz at the nominal codes, the core extracted and the other blocks as its loads |
 | layout, rules (signoff/lna_core.toml) | the gate feed, the gate and cascode nets' extracted wiring, the cascode node's width and the source strap from the drawing; the LU.b tie distance and the wide-line spaces from the GDS |
 | two_tone (benches/linearity.toml) | the transistors' IIP3 from tones at 2.44 and 2.46 GHz at -45 and -35 dBm, the third-order slope and the gate's DC drift |
+| swing (benches/swing.toml) | one 2.45 GHz tone from -26 to -10 dBm: the transistors' P1dB and M2's and M1's smallest Vds - Vdsat at it |
 | m1_gate | M1 alone at the typical corner: the real part of its gate impedance at 2.45 GHz with the ordinary and the RF model |
 
 One bench at one corner:

@@ -1,6 +1,6 @@
 # ruddertune
 
-ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, a PD pin switches the macro off between receive slots, and the macro holds no logic. After trim the macro gives 16 to 17.5 dB of voltage gain with an NF of 2.1 to 3.1 dB from about 3.2 mW at the typical corner, and its input intercept lies near -6 dBm, well inside what a Bluetooth LE receiver needs of its LNA.
+ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, a PD pin switches the macro off between receive slots, and the macro holds no logic. After trim the macro gives 16.3 to 17.7 dB of voltage gain with an NF of 2.0 to 3.0 dB from about 3.2 mW at the typical corner, and its input intercept lies near -4 to -6 dBm, well inside what a Bluetooth LE receiver needs of its LNA.
 
 The trim procedure in `python/ruddertune/trim.py` runs on a Verilog-A model of the macro. It picks the tank code whose gain peak lies nearest 2.45 GHz on a model card fitted at 1.2 V and 27 C, then the lowest bias code whose gain reaches the specification's 15 dB plus 1 dB on a second card fitted at 1.08 V and 85 C, where the die's gain is lowest. Codes are chosen once per die and held over supply and temperature. Every row is then measured on the transistors at the model's codes.
 
@@ -51,57 +51,66 @@ The trim procedure refuses to run with PD high. After PD falls the gate bias set
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a362e36 with an empty HOME, which ran `make check` (pytest, `make rules`, and `signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 16 min 22 s on 8 cores. Both configurations ended in SIGNOFF PASS. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that the layout scripts drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench, which chose the tank code on the model card fitted at 1.2 V and 27 C and the bias code on the card fitted at 1.08 V and 85 C, each on the corner's process, and then measured the transistors at those codes at the corner's own supply and temperature. The model rows compare the card fitted at the corner's own supply and temperature with the transistors at the same codes.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8cd9f5b with an empty HOME, which ran `make check` (pytest with 300 tests, `make rules`, and `signoff run` on signoff/lna_core.toml and on signoff/ruddertune.toml) in 8 min 19 s on 8 cores. Both configurations ended in SIGNOFF PASS. The Source column says where each figure comes from: "extracted core" means lna_core as Magic extracted it from the GDS that the layout scripts drew (capacitance only), with the buffer, the supply filter and the decoupling still schematics around it; signoff's own table calls such a mixed run "on the schematic", but each bench's cells file holds the extracted lna_core. Rows after trim come from the trim bench, which chose the tank code on the model card fitted at 1.2 V and 27 C and the bias code on the card fitted at 1.08 V and 85 C, each on the corner's process, and then measured the transistors at those codes at the corner's own supply and temperature. The model rows compare the card fitted at the corner's own supply and temperature with the transistors at the same codes.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| Tank and bias codes chosen | bias code 1 to 14 (project) | 4, 4 | 6, 2 | 6, 2 | 1, 4 | model |
-| Voltage gain at 2.45 GHz (dB) | at least 15 | 16.96 | 16.14 | 16.92 | 17.44 | extracted core |
-| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 16.96 | 16.13 | 16.92 | 17.43 | extracted core |
-| Voltage gain over 10 mismatch samples (dB) | at least 15 | 16.85 to 17.02 | | | | extracted core |
-| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 2.49 | 3.11 | 2.21 | 2.08 | extracted core |
-| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -18.1 | -19.0 | -17.4 | -16.4 | extracted core |
-| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 20.8 | 18.7 | 22.1 | 7.5 | extracted core |
-| Supply rejection at 2.45 GHz (dB) | at least 20 | 39.4 | 39.6 | 40.2 | 39.2 | extracted core |
-| Least mu, 0.1 to 10 GHz | above 1 | 2.07 | 1.92 | 2.05 | 2.22 | extracted core |
-| Supply power (mW) | at most 11 at typical; project row 3.5 | 3.19 | 2.56 | 2.51 | 3.76 | extracted core |
-| Input IIP3 of the fitted cubic (dBm) | at least -20 (project) | -5.2 | -5.4 | -9.5 | -7.4 | model |
-| Input P1dB (dBm) | stretch -30 (project) | -14.8 | -15.0 | -19.1 | -17.1 | model |
-| Model against transistors, gain at 2.45 GHz (dB) | at most 1 | 0.087 | 0.078 | 0.089 | 0.095 | model and extracted core |
-| Peak-gain frequency untrimmed, T = 4, B = 15 (MHz) | reported | 2470 | 2371 | 2374 | 2585 | extracted core |
-| Untrimmed transient gain, T = 4, B = 15 (dB) | at least 15 | 18.57 |  |  |  | extracted core |
+| Tank and bias codes chosen | bias code 1 to 14 (project) | 3, 3 | 5, 2 | 5, 2 | 1, 2 | model |
+| Voltage gain at 2.45 GHz (dB) | at least 15 | 17.14 | 16.29 | 17.23 | 17.69 | extracted core |
+| Voltage gain of a 2.45 GHz tone in transient (dB) | at least 15 | 17.12 | 16.27 | 17.21 | 17.68 | extracted core |
+| Voltage gain over 10 mismatch samples (dB) | at least 15 | 16.67 to 17.21 | | | | extracted core |
+| Noise figure at 2.45 GHz (dB) | at most 3.5, stretch 2.5 | 2.37 | 2.95 | 2.07 | 1.99 | extracted core |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8, stretch -10 | -14.0 | -12.5 | -14.7 | -15.4 | extracted core |
+| Peak-gain frequency from 2.45 GHz (MHz) | at most 50 | 18.7 | 23.5 | 22.0 | 8.7 | extracted core |
+| Supply rejection at 2.45 GHz (dB) | at least 20 | 40.5 | 40.7 | 41.5 | 39.1 | extracted core |
+| Least mu, 0.1 to 10 GHz | above 1 | 2.06 | 1.91 | 2.03 | 2.21 | extracted core |
+| Supply power (mW) | at most 11 at typical; project row 3.5 | 3.17 | 2.62 | 2.55 | 3.64 | extracted core |
+| Input IIP3 of the fitted cubic (dBm) | at least -20 (project) | -4.1 | -6.1 | -6.3 | -3.8 | model |
+| Input P1dB (dBm) | stretch -30 (project) | -13.8 | -15.7 | -15.9 | -13.4 | model |
+| Model against transistors, gain at 2.45 GHz (dB) | at most 1 | 0.093 | 0.097 | 0.076 | 0.058 | model and extracted core |
+| Peak-gain frequency untrimmed, T = 4, B = 15 (MHz) | reported | 2472 | 2376 | 2378 | 2582 | extracted core |
+| Untrimmed transient gain, T = 4, B = 15 (dB) | at least 15 | 19.09 |  |  |  | extracted core |
 
-The noise figures use the kit's ordinary MOS model (rfmode = 0), with M1's drawn gate resistance (3.31 ohm, printed by the layout bench) in series with RFIN. `make noise-rf` on the schematics at the nominal codes gives 2.15 dB at typical and 2.68 dB at slow_hot with it, and 3.77 and 4.42 dB with the kit's RF model (rfmode = 1) on M1 and M2, whose fixed 42 ohm gate resistance a device does not scale with M1's 32 strapped fingers (doc/records/noise_rfmode.txt).
+The noise figures use the kit's ordinary MOS model (rfmode = 0), with M1's drawn gate resistance (3.16 ohm, printed by the layout bench) in series with RFIN. At slow_hot the trim bench splits F - 1 as 0.198 from the tank, 0.186 from Lg, 0.138 from M1, 0.134 from the follower, 0.109 from the cascode, 0.081 from the sink and under 0.05 from each other block. The cascode's share was 0.159 when its node carried 44.9 fF of wiring. The rfmode = 1 record (doc/records/noise_rfmode.txt) and the bias sweep (doc/records/bias_sweep.txt) were made before the headroom redesign and have not been run again.
 
-The project's own rows hold every bias code, the DAC, the core on its own and the drawing:
+The project's own rows hold the headroom, power-down, every bias code, the DAC, the core on its own and the drawing:
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| DAC error over the 16 codes, bias bench (%) | at most 3 | 1.22 | 1.00 | 0.45 | 0.82 | extracted core |
-| DAC error over 10 mismatch samples, worst (%) | at most 3 | 2.96 | | | | extracted core |
-| Smallest DAC step, share of one ideal step (%) | at least 50 | 94.3 | 93.3 | 96.2 | 96.5 | extracted core |
-| Smallest DAC step over 10 mismatch samples (%) | at least 50 | 89.3 | | | | extracted core |
-| Voltage gain at bias code 0 (dB) | reported | 15.98 | 15.57 | 16.39 | 16.52 | extracted core |
-| Noise figure at bias code 0 (dB) | at most 3.5 | 2.77 | 3.30 | 2.35 | 2.31 | extracted core |
-| Worst S11 at bias code 0 (dB) | at most -8 | -19.7 | -18.3 | -17.8 | -17.2 | extracted core |
-| Least mu at bias code 0 | above 1 | 2.08 | 1.92 | 2.05 | 2.22 | extracted core |
-| Voltage gain at bias code 15 (dB) | at least 15 | 18.57 | 18.28 | 18.77 | 18.91 | extracted core |
-| Noise figure at bias code 15 (dB) | at most 3.5 | 2.08 | 2.47 | 1.79 | 1.77 | extracted core |
-| Worst S11 at bias code 15 (dB) | at most -8 | -16.4 | -17.7 | -16.7 | -15.6 | extracted core |
-| Least mu at bias code 15 | above 1 | 2.07 | 1.92 | 2.05 | 2.22 | extracted core |
+| M1's Vds - Vdsat at bias code 15 (mV) | at least 100 | 120 | 126 | 116 | 117 | extracted core |
+| Smallest Vds - Vdsat of a bias device, codes 0 and 15 (mV) | at least 50 | 80 | 72 | 97 | 78 | extracted core |
+| Off current, PD high (uA) | at most 1 | 0.021 | 0.023 | 0.002 | 0.054 | extracted core |
+| Wake-up from PD falling, gate within 1 % (us) | at most 2 | 0.93 | 1.12 | 1.10 | 0.76 | extracted core |
+| DAC error over the 16 codes, bias bench (%) | at most 3 | 0.85 | 0.46 | 0.59 | 1.26 | extracted core |
+| DAC error over 10 mismatch samples, worst (%) | at most 3 | 1.74 | | | | extracted core |
+| Smallest DAC step, share of one ideal step (%) | at least 50 | 95.3 | 95.9 | 95.4 | 94.6 | extracted core |
+| Smallest DAC step over 10 mismatch samples (%) | at least 50 | 91.0 | | | | extracted core |
+| Voltage gain at bias code 0 (dB) | reported | 16.42 | 15.75 | 16.74 | 17.22 | extracted core |
+| Noise figure at bias code 0 (dB) | at most 3.5 | 2.57 | 3.13 | 2.19 | 2.09 | extracted core |
+| Worst S11 at bias code 0 (dB) | at most -8 | -13.5 | -12.2 | -14.5 | -15.1 | extracted core |
+| Least mu at bias code 0 | above 1 | 2.06 | 1.91 | 2.03 | 2.21 | extracted core |
+| Voltage gain at bias code 15 (dB) | at least 15 | 18.80 | 18.28 | 19.10 | 19.48 | extracted core |
+| Noise figure at bias code 15 (dB) | at most 3.5 | 1.98 | 2.38 | 1.68 | 1.64 | extracted core |
+| Worst S11 at bias code 15 (dB) | at most -8 | -14.1 | -13.2 | -14.0 | -15.2 | extracted core |
+| Least mu at bias code 15 | above 1 | 2.06 | 1.90 | 2.03 | 2.21 | extracted core |
 | Move of OUT's bias and supply current with port 2 on (%) | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 | extracted core |
-| Model against transistors, peak-gain frequency (MHz) | at most 10 | 0.7 | 1.3 | 1.8 | 0.2 | model and extracted core |
-| Model against transistors, gain at bias code 15 (dB) | at most 1 | 0.004 | 0.001 | 0.005 | 0.001 | model and extracted core |
-| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 0.98 | 1.19 | 1.17 | 0.81 | extracted core |
-| Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 18.57 | 16.34 | 17.00 | 16.42 | extracted core |
-| M1's gate feed (ohm) | at most 2 | 1.07 | | | | the drawing, layout/core.py |
-| Cascode band per mA of M1's largest current (um/mA) | at least 1 | 1.40 | | | | the drawing, layout/core.py |
+| Model against transistors, peak-gain frequency (MHz) | at most 10 | 1.0 | 0.8 | 0.4 | 0.7 | model and extracted core |
+| Model against transistors, gain at bias code 15 (dB) | at most 1 | 0.008 | 0.020 | 0.019 | 0.002 | model and extracted core |
+| Gate bias settled to 1 % after a supply ramp (us) | at most 2 | 1.00 | 1.20 | 1.18 | 0.83 | extracted core |
+| Core's voltage gain at 2.45 GHz, nominal codes, core bench (dB) | at least 15 | 19.09 | 16.94 | 17.80 | 17.21 | extracted core |
+| M1's gate feed (ohm) | at most 2 | 0.92 | | | | the drawing, layout/core.py |
+| Cascode node's width per mA of M1's largest current (um/mA) | at least 1 | 64.0 | | | | the drawing, layout/core.py |
+| Cascode node's extracted wiring (fF) | at most 25 | 0.30 | | | | the drawing, layout/core.py |
 
-In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 55963 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and both circuit faults are caught: the buffer's ports swapped at the top level, and the sink typed ten times wide, which the fit carries into the model's supply current and gain. Both configurations passed their lock comparison. In that run the faults check took 365 s, because the sink fault was then aimed at the power row and reran the trim. It now aims at function_typical, whose short tran deck catches it: `.ci/run` on a clean clone of commit 0652f0c with an empty HOME then passed in 11 min 28 s, both configurations SIGNOFF PASS with the same 29 rows met, and the faults check took 80 s.
+In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 61120 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and all three faults are caught: the buffer's ports swapped at the top level, the sink typed ten times wide, and the vbn feed strapped to vddf instead of the switched rail, which only the off-current row sees. The margin bench names the replica's cascode at bias code 0 as the smallest bias margin at three corners, and the replica's M1 slice at code 15 at slow_cold. With PD high OUT sits between 4 mV and 0.21 V, and the gate and vcas are held within a few uV of ground.
 
-`make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 10.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.44 um on Metal1, 0.48 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.00 um on Metal5. No Metal1 to Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound. The layout bench printed 25.7 fF of wiring on the extracted gate net (92 fF in the first drawing).
+`make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 16.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.25 um on Metal1, 0.35 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.00 um on Metal5. No Metal1, Metal2 or Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound.
 
-The transistors' own two-tone IIP3 at the trim's codes (`make linearity` at commit ec1e7a3, doc/records/linearity.txt) is -6.19 dBm at slow_hot, -7.96 dBm at slow_cold and -5.99 dBm at fast_cold, within 1.5 dB of the model's; at typical the reading failed its slope check. The datasheet gives the linearity, NF's contributions by block and the trim example from the `make plots` run of the same commit.
+Records outside CI:
+
+- `make crossings` at commit 8cd9f5b's circuits (doc/records/crossings.txt): every row holds at the four crossings, among them M1's margin (104.9 mV at least), the DAC (0.91 % nominal, 2.11 % worst over 40 samples), NF at bias code 0 (3.26 dB at most) and the off current (0.50 uA at fast MOS, 85 C, 1.08 V, and 0.62 uA at fast MOS, 85 C, 1.32 V), except the bias margin at fast MOS, 85 C, 1.08 V (see Open items).
+- `make swing` on the same circuits (doc/records/swing.txt): the transistors' input P1dB is -13.9 to -16.0 dBm at the trim's codes, and M2 keeps 263 to 433 mV of Vds - Vdsat at the tank's trough there. M1 is 89 to 159 mV into triode at that level, because the cascode node dips about 0.15 V at the current peaks, so the input stage still compresses first.
+- The transistors' two-tone IIP3 (`make linearity`, doc/records/linearity.txt) dates from commit ec1e7a3, before the headroom redesign, and has not been run again.
 
 ## Set-up
 
@@ -165,9 +174,8 @@ That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the ve
 
 signoff/pending lists what is not met or not built, and `.ci/run` prints it after every run:
 
-- crossings_dac: at the crossings of `make crossings` the nominal DAC error is now at most 1.87 %, but over mismatch 3 of 40 samples pass the project's 3 %, the worst 3.31 % at fast MOS, 85 C and 1.08 V. The sign-off corners meet both DAC rows. A larger replica stack would narrow the spread.
-- crossings_nf_b0: NF at bias code 0 reads 3.53 dB at the slow crossing with bcs passives, against the 3.5 dB that nf_b0 holds at the sign-off corners. Every locked row holds at the four crossings.
-- linearity_typical: at typical the transistors' two-tone reading fails its slope check (2.46 dB per dB), so IIP3 stands at three corners only (doc/records/linearity.txt).
+- crossings_bias_margin: at fast MOS, 85 C and 1.08 V the replica's cascode reads -34 mV of Vds - Vdsat at bias code 0, against the 50 mV that every bias device keeps at the sign-off corners. Its drain sits on M1's gate voltage, only 0.46 V there, while its source follows M1's drain so that the DAC tracks. A separate, lower gate for the replica's cascode would clear it at some cost in the DAC's tracking (doc/failures.rst).
+- linearity_typical: at typical the transistors' two-tone reading fails its slope check (2.46 dB per dB), so IIP3 stands at three corners only (doc/records/linearity.txt, from before the headroom redesign). The deck at the tighter tolerance that the review asks for is not built yet.
 - rules_bench, a tool item: signoff takes a command bench's figures only from a bench that reads $SIGNOFF_NETLIST, so the LU.b and wide-line stretch rows of signoff/lna_core.toml print as not measured there; `make rules`, inside `make check`, runs layout/rules.py and prints them.
 - follower_width_fault, a listed miss: the follower typed ten times wide (tests/faults/follower_width.patch) is no longer caught, because the larger tank's bank still reaches 2.45 GHz with it. The circuit fault that moves the model is now the sink typed ten times wide (tests/faults/sink_width.patch).
 

@@ -17,7 +17,7 @@ ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 fo
 
 The input stage is a cascode (M1, M2) with inductive source degeneration, so the real part of the input comes from the stage itself and not from a noisy resistor. Lg, Ls and the gate capacitance resonate at 2.45 GHz, and the DC block Cb is two 1 pF plates. M1's bias comes through R_iso from a replica stack, two fingers of M1 under two fingers of M2 at the same current density. The cascode gate (vcas) comes from a short, narrow diode on a wide PMOS feed of its own rather than from the supply, so M1's drain and the replica's drain both sit at vcas less the cascode's Vgs, about 0.3 V up at code 15, and the ratio of 16 holds at every code, corner and supply. M2 is twice M1's width, which lowers its Vgs and leaves M1 at least 116 mV of Vds - Vdsat at code 15. The replica's current is the 100 uA reference mirrored by a DAC of 4/4 um units, so M1 carries 50 uA (16 + B). The load is a 1.2 nH coil with a fixed 2.0 pF plate and seven switched 0.23 pF units in binary weights. A source follower at 1.2 mA drives the mixer's 150 fF, and an rsil and cmim filter feeds the bias mirrors from the supply. With PD high a PMOS switch cuts the mirrors' rail, another cuts the follower's drain, and NMOS switches hold M1's bias, vcas and vbn at ground, while IREF keeps its path through the reference.
 
-The core (input stage with Cb, the bias with its DAC, the bank) is drawn by the scripts under layout/ and extracted. The buffer, the supply filter and the tank decoupling are schematics with estimated wire loads, and Ls and the load coil are lumped models with a Q of 10 in the macro's netlist. M1's gate feed and the poly of its fingers (3.31 ohm, as the layout script prints them) stand in the top level as a resistor in series with RFIN, because capacitance-only extraction sees no resistance.
+The core (input stage with Cb, the bias with its DAC, the bank) is drawn by the scripts under layout/ and extracted. The buffer, the supply filter and the tank decoupling are schematics with estimated wire loads, and Ls and the load coil are lumped models with a Q of 10 in the macro's netlist. M1's gate feed and the poly of its fingers (3.16 ohm, as the layout script prints them) stand in the top level as a resistor in series with RFIN, because capacitance-only extraction sees no resistance.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The nominal codes, for a die that has not been trimmed, are T = 4 and B = 15, th
 
 ## Electrical characteristics
 
-Every figure after trim comes from the trim bench of `make plots` at commit ec1e7a3 (build/plots), which ran with the same circuits, benches and model as the sign-off run that the README names. The trim bench chose the codes on the model and measured the transistors at those codes at the corner's own supply and temperature. The transistor figures run on lna_core as Magic extracted it from the drawn GDS (capacitance only), with the buffer, the filter and the decoupling as schematics. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). Minimum and maximum are taken over the four corners.
+Every figure after trim in this section and in the plots comes from the trim bench of `make plots` at commit ec1e7a3 (build/plots), before the raised cascode gate, the stacked cascode and the power-down pin. `make plots` has not been run on the current design; the README's results come from the sign-off run of commit 8cd9f5b and hold the current figures, the headroom and power-down rows among them. The trim bench chose the codes on the model and measured the transistors at those codes at the corner's own supply and temperature. The transistor figures run on lna_core as Magic extracted it from the drawn GDS (capacitance only), with the buffer, the filter and the decoupling as schematics. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). Minimum and maximum are taken over the four corners.
 
 | Parameter | Limit | Min | Typical | Max | Unit | Source |
 |---|---|---|---|---|---|---|

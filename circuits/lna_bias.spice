@@ -117,11 +117,11 @@ xriso4 riso_c gate gnd rppd w=0.5u l=44u    $ same segment
 
 * cascode gate
 * A short, narrow diode tracks M2's Vgs over process and temperature, so M1's drain
-* stays 0.27 to 0.31 V up at code 15 at every corner. Its feed has a wide PMOS pair
+* stays about 0.3 V up at code 15 at every corner. Its feed has a wide PMOS pair
 * of its own: a unit of the 24/3 um mirror would need 0.23 V across it at 1.08 V
 * and -20 C, and vcas leaves it only 0.15 to 0.2 V there.
 xncas pcas iref gnd gnd sg13_lv_nmos w=16u l=4u ng=4    $ four reference units' worth, 25 uA
-xpcasd pcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ weak inversion, about 0.1 V of saturation voltage
+xpcasd pcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ weak inversion, 0.09 to 0.13 V of saturation voltage
 xpcas vcas pcas vpwr vddf sg13_lv_pmos w=128u l=0.3u ng=8    $ same as its diode
 xmcas vcas vcas gnd gnd sg13_lv_nmos w=0.36u l=0.13u ng=1    $ vcas = M2's Vgs plus about 0.3 V at code 15
 xccas vcas gnd cap_cmim w=36u l=36u    $ 1.95 pF, RF ground for M2's gate

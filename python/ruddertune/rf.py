@@ -283,15 +283,21 @@ def peak_frequency(plot: Plot, out: str = "v(out)", source: str = "v(src)") -> f
     return float(x1 - 0.5 * numerator / denominator)
 
 
-def tone_amplitude(time: np.ndarray, values: np.ndarray, frequency: float, window: tuple[float, float],
-                   origin: str) -> float:
-    """Amplitude of one tone, by a least-squares fit of cosine, sine and offset over the window."""
+def window_mask(time: np.ndarray, window: tuple[float, float], origin: str) -> np.ndarray:
+    """The samples of a transient inside the window, which the run must cover with at least 8 points."""
     start, stop = window
     if time.size < 2 or start < time[0] or stop > time[-1] * (1 + 1e-9):
         raise MeasurementError(f"{origin}: the run does not cover {start * 1e9:g} to {stop * 1e9:g} ns")
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 8:
-        raise MeasurementError(f"{origin}: too few points in the tone window")
+        raise MeasurementError(f"{origin}: too few points in the window")
+    return inside
+
+
+def tone_amplitude(time: np.ndarray, values: np.ndarray, frequency: float, window: tuple[float, float],
+                   origin: str) -> float:
+    """Amplitude of one tone, by a least-squares fit of cosine, sine and offset over the window."""
+    inside = window_mask(time, window, origin)
 
     phase = 2 * np.pi * frequency * time[inside]
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])

@@ -115,14 +115,7 @@ class Level:
 
 
 def _inside(plot: rf.Plot, window: tuple[float, float]) -> np.ndarray:
-    time = np.real(plot["time"])
-    start, stop = window
-    if time.size < 2 or start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise SwingError(f"{plot.origin}: the run does not cover {start * 1e9:g} to {stop * 1e9:g} ns")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 8:
-        raise SwingError(f"{plot.origin}: too few points in the window")
-    return inside
+    return rf.window_mask(np.real(plot["time"]), window, plot.origin)
 
 
 def _finite(plot: rf.Plot, vector: str, inside: np.ndarray) -> np.ndarray:

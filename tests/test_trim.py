@@ -75,6 +75,30 @@ def test_choose_rescans_at_the_chosen_bias():
     assert result.notes == []
 
 
+def hot_card_by_tank(gains_by_tank, calls):
+    """A hot card whose gains at 2.45 GHz depend on the tank code."""
+    def gains_at(tank_code):
+        calls.append((HOT_LABEL, "bias", tank_code))
+        return gains_by_tank[tank_code]
+
+    return trim.Evaluator(HOT_LABEL, lambda bias_code: {}, gains_at)
+
+
+# A die whose tank sits about 1 MHz below the typical die's, with the tank's wire
+# load at 18 fF. Lowering the bias code pulls every peak up by about 0.3 MHz a
+# code, so code 4 wins at bias code 15 and code 3 at bias code 1.
+LOW_DIE_PEAKS = {15: {3: 2.4278e9, 4: 2.4719e9}, 3: {3: 2.4314e9, 4: 2.4753e9}, 1: {3: 2.4320e9, 4: 2.4759e9}}
+LOW_DIE_HOT = {4: {0: 15.762, 1: 16.006}, 3: {0: 15.421, 1: 15.671, 2: 15.895, 3: 16.107}}
+
+
+@pytest.mark.xfail(strict=True, reason="choose() keeps the bias code when the rescan moves the tank code")
+def test_choose_holds_the_margin_when_the_rescan_moves_the_tank():
+    calls = []
+    result = trim.choose(card(TRIM_LABEL, LOW_DIE_PEAKS, {}, calls), hot_card_by_tank(LOW_DIE_HOT, calls))
+    assert LOW_DIE_HOT[result.tank_code][result.bias_code] >= trim.GAIN_FLOOR_DB
+    assert (result.tank_code, result.bias_code) == (3, 3)
+
+
 def test_the_hot_card_forces_a_higher_bias_code():
     # the trim card would pass at code 3, the hot card only at code 9
     trim_gains = {code: 15.1 + 0.3 * code for code in range(16)}

@@ -390,3 +390,26 @@ M1's margin at code 15 under 100 mV at the same crossing. A separate, lower gate
 for the replica's cascode would clear both, at the cost of the replica's drain
 no longer sitting on M1's drain, so it is left as a listed miss at the
 crossing.
+
+Trim margin lost when the rescan moved the tank code
+----------------------------------------------------
+
+The procedure chose the tank code at bias code 15 on the trim card, the bias
+code on the hot card at that tank code, and then scanned the tank again at the
+new bias code, keeping whatever code won there. Lowering the bias code pulls
+every peak up by about 4 MHz between codes 15 and 1, so a die whose peaks sit
+near the midpoint of two codes changes tank code on that rescan, and the bias
+code was never chosen again. With the tank's wire load at 18 fF in the top level
+and in the fit's surroundings (a copy of the tree, ``signoff sim`` of the trim
+bench at typical, nominal die), code 4 won at bias code 15 (code 3 was 22.2 MHz
+below 2.45 GHz, code 4 21.9 MHz above), bias code 1 gave 16.006 dB on the hot
+card at tank code 4, and code 3 won the rescan at bias code 1 (18.0 MHz below,
+code 4 25.9 MHz above). The pair handed over, tank 3 and bias 1, gave 15.671 dB
+on the hot card, short of 16 dB. Mismatch sample 5 of the typical corner in the
+unchanged tree takes the same path (15.677 dB at the pair it was handed).
+
+Now each move of the tank code sends the procedure back to the bias choice at
+the new tank code, until the tank code stays. Both dies now get tank 3, bias 3
+(16.107 and 16.112 dB on the hot card), and the trim bench prints the hot
+card's gain at the codes it hands over, held at 16 dB by the project rows
+hot_gain and hot_gain_mismatch.

@@ -68,10 +68,13 @@ def test_choose_rescans_at_the_chosen_bias():
     hot_card = card(HOT_LABEL, {}, {0: 15.0, 1: 15.8, 2: 16.2}, calls)
     result = trim.choose(trim_card, hot_card)
     assert (result.tank_code, result.bias_code) == (4, 2)
-    assert calls == [(TRIM_LABEL, "tank", 15), (HOT_LABEL, "bias", 3), (TRIM_LABEL, "tank", 2)]
+    assert calls == [(TRIM_LABEL, "tank", 15), (HOT_LABEL, "bias", 3), (TRIM_LABEL, "tank", 2),
+                     (HOT_LABEL, "bias", 4)]
     assert result.choices == [f"tank code 3 chosen on {TRIM_LABEL} at bias code 15",
                               f"bias code 2 chosen on {HOT_LABEL} at tank code 3",
-                              f"tank code 4 chosen again on {TRIM_LABEL} at bias code 2"]
+                              f"tank code 4 chosen again on {TRIM_LABEL} at bias code 2",
+                              f"bias code 2 chosen again on {HOT_LABEL} at tank code 4"]
+    assert result.peaks_hz == peaks[2]
     assert result.notes == []
 
 
@@ -84,19 +87,46 @@ def hot_card_by_tank(gains_by_tank, calls):
     return trim.Evaluator(HOT_LABEL, lambda bias_code: {}, gains_at)
 
 
-# A die whose tank sits about 1 MHz below the typical die's, with the tank's wire
-# load at 18 fF. Lowering the bias code pulls every peak up by about 0.3 MHz a
-# code, so code 4 wins at bias code 15 and code 3 at bias code 1.
-LOW_DIE_PEAKS = {15: {3: 2.4278e9, 4: 2.4719e9}, 3: {3: 2.4314e9, 4: 2.4753e9}, 1: {3: 2.4320e9, 4: 2.4759e9}}
-LOW_DIE_HOT = {4: {0: 15.762, 1: 16.006}, 3: {0: 15.421, 1: 15.671, 2: 15.895, 3: 16.107}}
+# The trim bench's scans at typical with the tank's wire load at 18 fF, a die whose
+# peaks sit about 1 MHz below the typical die's. Lowering the bias code pulls every
+# peak up, so code 4 wins at bias code 15 and code 3 at bias codes 1 and 3.
+LOW_DIE_PEAKS = {15: {3: 2.42784e9, 4: 2.47189e9}, 1: {3: 2.43197e9, 4: 2.47585e9},
+                 3: {3: 2.43129e9, 4: 2.47522e9}}
+LOW_DIE_HOT = {4: {0: 15.762, 1: 16.006}, 3: {0: 15.431, 1: 15.671, 2: 15.895, 3: 16.107}}
 
 
-@pytest.mark.xfail(strict=True, reason="choose() keeps the bias code when the rescan moves the tank code")
 def test_choose_holds_the_margin_when_the_rescan_moves_the_tank():
     calls = []
     result = trim.choose(card(TRIM_LABEL, LOW_DIE_PEAKS, {}, calls), hot_card_by_tank(LOW_DIE_HOT, calls))
     assert LOW_DIE_HOT[result.tank_code][result.bias_code] >= trim.GAIN_FLOOR_DB
     assert (result.tank_code, result.bias_code) == (3, 3)
+    assert result.hot_gain_db == 16.107
+    assert calls == [(TRIM_LABEL, "tank", 15), (HOT_LABEL, "bias", 4), (TRIM_LABEL, "tank", 1),
+                     (HOT_LABEL, "bias", 3), (TRIM_LABEL, "tank", 3)]
+    assert result.choices[-1] == f"bias code 3 chosen again on {HOT_LABEL} at tank code 3"
+    assert result.notes == []
+
+
+def test_choose_stops_a_tank_code_that_keeps_moving():
+    # code 4 wins at bias codes 15 and 3, code 3 at bias code 1, so the pair never settles
+    peaks = {15: {3: 2.4278e9, 4: 2.4719e9}, 3: {3: 2.4270e9, 4: 2.4720e9}, 1: {3: 2.4320e9, 4: 2.4759e9}}
+    calls = []
+    result = trim.choose(card(TRIM_LABEL, peaks, {}, calls), hot_card_by_tank(LOW_DIE_HOT, calls))
+    assert [call for call in calls if call[1] == "tank"] == [(TRIM_LABEL, "tank", bias)
+                                                              for bias in (15, 1, 3, 1, 3)]
+    assert (result.tank_code, result.bias_code) == (4, 1)
+    assert result.hot_gain_db == LOW_DIE_HOT[4][1]
+    assert any(f"after {trim.TANK_ROUNDS} rescans" in note and "bias code 3" in note for note in result.notes)
+
+
+@pytest.mark.parametrize("gains, hot_gain", [({0: 15.762, 1: 16.006}, 16.006), ({0: 16.006, 1: 15.762}, 15.762)])
+def test_hot_gain_is_read_at_the_chosen_bias_code(gains, hot_gain):
+    assert trim.Trim(4, 1, {}, gains).hot_gain_db == hot_gain
+
+
+def test_hot_gain_without_a_scan_at_the_chosen_code_fails():
+    with pytest.raises(trim.TrimError, match="bias code 3"):
+        trim.Trim(4, 3, {}, {0: 15.762, 1: 16.006}).hot_gain_db
 
 
 def test_the_hot_card_forces_a_higher_bias_code():

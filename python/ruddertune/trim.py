@@ -4,8 +4,9 @@ The tank code is the one whose peak-gain frequency lies nearest 2.45 GHz at the
 nominal bias code, on a model card fitted at 1.2 V and 27 C (the trim card).
 The bias code is then the lowest whose gain at 2.45 GHz has 1 dB over the
 specification's 15 dB on a card fitted at 1.08 V and 85 C (the hot card), where
-the die's gain is lowest. The tank is scanned once more on the trim card at that
-bias code, because the bias current pulls the peak by several MHz. Every card
+the die's gain is lowest. The tank is scanned again on the trim card at that
+bias code, because the bias current pulls the peaks by several MHz, and when
+that moves the tank code the bias code is chosen again at the new one. Every card
 is fitted on the corner's process, and the codes are held for every measurement
 at the corner's own supply and temperature. The transistors are measured at
 exactly those codes and never choose again; a card fitted at the corner's own
@@ -35,6 +36,7 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 HOT_VDD = 1.08
 HOT_TEMP = 85.0
+TANK_ROUNDS = 4
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -50,9 +52,16 @@ class Trim:
     tank_code: int
     bias_code: int
     peaks_hz: dict[int, float]
-    gains_db: dict[int, float]
+    gains_db: dict[int, float]  # the hot card's, at tank_code
     choices: list[str] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)
+
+    @property
+    def hot_gain_db(self) -> float:
+        """The hot card's gain at 2.45 GHz at the codes handed over."""
+        if self.bias_code not in self.gains_db:
+            raise TrimError(f"the hot card was not scanned at bias code {self.bias_code}")
+        return self.gains_db[self.bias_code]
 
 
 @dataclass
@@ -85,26 +94,41 @@ def edge_note(tank_code: int) -> list[str]:
 
 
 def choose(trim_card: Evaluator, hot_card: Evaluator) -> Trim:
-    """The whole procedure: the tank on the trim card, the bias on the hot card."""
-    first = trim_card.peaks(NOMINAL_BIAS)
-    tank = nearest_peak(first)
+    """The whole procedure: the tank on the trim card, the bias on the hot card, until the pair holds."""
+    peaks = trim_card.peaks(NOMINAL_BIAS)
+    peaks_at = NOMINAL_BIAS
+    tank = nearest_peak(peaks)
     choices = [f"tank code {tank} chosen on {trim_card.label} at bias code {NOMINAL_BIAS}"]
 
-    gains = hot_card.gains(tank)
-    bias = lowest_bias(gains)
-    notes = []
-    if bias is None:
-        bias = BIAS_CODES[-1]
-        notes.append(f"note: no bias code reaches {GAIN_FLOOR_DB:g} dB on {hot_card.label}, keeping code {bias}")
-    else:
-        choices.append(f"bias code {bias} chosen on {hot_card.label} at tank code {tank}")
+    def pick_bias(again: str) -> tuple[dict[int, float], int]:
+        gains = hot_card.gains(tank)
+        bias = lowest_bias(gains)
+        if bias is None:
+            return gains, BIAS_CODES[-1]
+        choices.append(f"bias code {bias} chosen{again} on {hot_card.label} at tank code {tank}")
+        return gains, bias
 
-    # the first scan already ran at the nominal bias code
-    peaks = first
-    if bias != NOMINAL_BIAS:
+    # A new bias code pulls the peaks, and a new tank code changes the gain, so both are chosen
+    # again until the tank code stays.
+    notes = []
+    for rescan in range(TANK_ROUNDS):
+        gains, bias = pick_bias(" again" if rescan else "")
+        if bias == peaks_at:
+            break
         peaks = trim_card.peaks(bias)
-        tank = nearest_peak(peaks)
+        peaks_at = bias
+        moved = nearest_peak(peaks)
+        if moved == tank:
+            break
+        tank = moved
         choices.append(f"tank code {tank} chosen again on {trim_card.label} at bias code {bias}")
+    else:
+        gains, bias = pick_bias(" again")
+        notes.append(f"note: the tank code still moved after {TANK_ROUNDS} rescans, so tank code {tank} is kept "
+                     f"with the bias code chosen for it, though its peak was last scanned at bias code {peaks_at}")
+
+    if lowest_bias(gains) is None:
+        notes.append(f"note: no bias code reaches {GAIN_FLOOR_DB:g} dB on {hot_card.label}, keeping code {bias}")
     return Trim(tank, bias, peaks, gains, choices, notes + edge_note(tank))
 
 
@@ -237,7 +261,7 @@ def measure(sim: Simulator, trim: Trim) -> dict[str, float]:
     """Every figure after trim, at the corner's own supply and temperature."""
     tank, bias = trim.tank_code, trim.bias_code
     chosen, runs = small_signal(sim, tank, bias)
-    results: dict[str, float] = {"tank_code": tank, "bias_code": bias}
+    results: dict[str, float] = {"tank_code": tank, "bias_code": bias, "hot_gain_db": trim.hot_gain_db}
     results.update((name, chosen[name]) for name in ("gain_db", "nf_db", "s11_db", "mu_min"))
     results["fpeak_mhz"] = chosen["fpeak_mhz"]
     results["fpeak_error_mhz"] = abs(chosen["fpeak_mhz"] - TARGET_HZ / 1e6)

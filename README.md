@@ -2,7 +2,7 @@
 
 ruddertune is a trimmed 2.45 GHz low-noise amplifier hard macro in IHP SG13G2 for the Bluetooth receiver of a single-chip radio. It is a single-ended cascode stage with inductive source degeneration, an LC load tuned by a 3-bit capacitor bank, and a source follower that drives the mixer's gates. A 4-bit current DAC sets the input stage's bias. Both trims are pins, a PD pin switches the macro off between receive slots, and the macro holds no logic. After trim the macro gives 16.3 to 17.7 dB of voltage gain with an NF of 2.0 to 3.0 dB from about 3.2 mW at the typical corner, and its input intercept lies near -4 to -6 dBm, well inside what a Bluetooth LE receiver needs of its LNA.
 
-The trim procedure in `python/ruddertune/trim.py` runs on a Verilog-A model of the macro. It picks the tank code whose gain peak lies nearest 2.45 GHz on a model card fitted at 1.2 V and 27 C, then the lowest bias code whose gain reaches the specification's 15 dB plus 1 dB on a second card fitted at 1.08 V and 85 C, where the die's gain is lowest. Codes are chosen once per die and held over supply and temperature. Every row is then measured on the transistors at the model's codes.
+The trim procedure in `python/ruddertune/trim.py` runs on a Verilog-A model of the macro. It picks the tank code whose gain peak lies nearest 2.45 GHz on a model card fitted at 1.2 V and 27 C, then the lowest bias code whose gain reaches the specification's 15 dB plus 1 dB on a second card fitted at 1.08 V and 85 C, where the die's gain is lowest. It scans the tank again at that bias code, and if the tank code moves, it chooses the bias code again at the new tank code. Codes are chosen once per die and held over supply and temperature. Every row is then measured on the transistors at the model's codes.
 
 Every circuit is hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim. The core, which holds the input and cascode devices with Cb, the bias with its DAC and the cap bank, is drawn by the scripts under layout/ and extracted, and every figure after trim comes from ngspice on the extracted core. The buffer, the supply filter and the tank decoupling are still schematics with estimated wire loads. doc/datasheet.md is the datasheet: block diagram, pins, application circuit, electrical table, trim procedure, model and layout.
 
@@ -144,7 +144,7 @@ The bench board (benches/board.spice) gives the 50 ohm source as an ngspice port
 | noise, sparam, supply, stability, power | nf_db, s11_db and s21_db, rejection_db, mu_min, power_mw |
 | noise_parts | every device's noise at OUT, which the trim bench groups into each block's share of F - 1 (nf_part_*) |
 | compression | the gain of one 2.45 GHz tone at -30 and -18 dBm, from which the trim bench fits the model's gm3 |
-| trim | fits the model's cards, chooses the codes on them, then prints every figure after trim on the transistors (also at bias codes 0 and 15), the model's figures at the same codes, its errors, IIP3 and P1dB on the model and NF's contributions |
+| trim | fits the model's cards, chooses the codes on them and prints the hot card's gain at those codes, then prints every figure after trim on the transistors (also at bias codes 0 and 15), the model's figures at the same codes, its errors, IIP3 and P1dB on the model and NF's contributions |
 | fit_input, fit_tank, fit_buffer | run by the trim bench: the input stage at bias codes 0, 8 and 15, the tank at every tank code and the buffer, read at the core's pins with lna_core whole and its real neighbours (benches/surroundings.spice) |
 | bias, bank | M1's current over all 16 bias codes and the DAC error, and the tank's peak at all 8 codes, both on benches/surroundings.spice |
 | core (signoff/lna_core.toml) | voltage gain at 2.45 GHz at the nominal codes, the core extracted and the other blocks as its loads |

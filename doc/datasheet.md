@@ -92,8 +92,8 @@ The untrimmed spread is 213 MHz, and the trim brings every corner within 23 MHz 
 The trim runs once per die and the codes are then held over supply and temperature. The procedure is `python/ruddertune/trim.py`, and it evaluates only the Verilog-A model, on cards fitted at the die's process:
 
 1. On the card at 1.2 V and 27 C, at bias code 15, scan the eight tank codes and keep the one whose peak-gain frequency lies nearest 2.45 GHz. The gain at 2.45 GHz alone is too flat between neighbouring codes to place the peak.
-2. On the card at 1.08 V and 85 C, the lowest-gain condition of the specification's ranges, keep the lowest bias code whose gain at 2.45 GHz reaches 16 dB (the specification's 15 dB plus 1 dB) at that tank code. If none does, keep code 15 and say so.
-3. Scan the tank again at the chosen bias code on the 1.2 V card, since the bias current pulls the peak by a few MHz.
+2. On the card at 1.08 V and 85 C, the lowest-gain condition of the specification's ranges, keep the lowest bias code whose gain at 2.45 GHz reaches 16 dB (the specification's 15 dB plus 1 dB) at that tank code, and again at any tank code that step 3 moves to. If none does, keep code 15 and say so.
+3. Scan the tank again at the chosen bias code on the 1.2 V card, since the bias current pulls the peak by a few MHz. If the tank code moves, go back to step 2 at the new tank code. A tank code that still moves after four rescans is kept with its own bias code, and the procedure says so.
 4. Report when code 0 or 7 wins, because the tank is then at the edge of its range.
 
 The bias code is chosen hot because codes chosen at 1.2 V and 27 C lose about 1 dB at 1.08 V and 85 C, the whole of the 1 dB margin, once the gain sits on its floor.

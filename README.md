@@ -85,6 +85,8 @@ The project's own rows hold the headroom, power-down, every bias code, the DAC, 
 | DAC error over 10 mismatch samples, worst (%) | at most 3 | 1.74 | | | | extracted core |
 | Smallest DAC step, share of one ideal step (%) | at least 50 | 95.3 | 95.9 | 95.4 | 94.6 | extracted core |
 | Smallest DAC step over 10 mismatch samples (%) | at least 50 | 91.0 | | | | extracted core |
+| Hot card's gain at the codes handed over, 1.08 V, 85 C (dB) | at least 16 | 16.12 | 16.19 | 16.19 | 16.17 | model |
+| Hot card's gain at the codes handed over, 10 mismatch samples (dB) | at least 16 | 16.01 to 16.19 | | | | model |
 | Voltage gain at bias code 0 (dB) | reported | 16.42 | 15.75 | 16.74 | 17.22 | extracted core |
 | Noise figure at bias code 0 (dB) | at most 3.5 | 2.57 | 3.13 | 2.19 | 2.09 | extracted core |
 | Worst S11 at bias code 0 (dB) | at most -8 | -13.5 | -12.2 | -14.5 | -15.1 | extracted core |
@@ -101,6 +103,8 @@ The project's own rows hold the headroom, power-down, every bias code, the DAC, 
 | M1's gate feed (ohm) | at most 2 | 0.92 | | | | the drawing, layout/core.py |
 | Cascode node's width per mA of M1's largest current (um/mA) | at least 1 | 64.0 | | | | the drawing, layout/core.py |
 | Cascode node's extracted wiring (fF) | at most 25 | 0.30 | | | | the drawing, layout/core.py |
+
+The two hot card rows come from a run of `.ci/run` on a clean clone of commit 7446286, which kept every corner's codes.
 
 In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 61120 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and all three faults are caught: the buffer's ports swapped at the top level, the sink typed ten times wide, and the vbn feed strapped to vddf instead of the switched rail, which only the off-current row sees. The margin bench names the replica's cascode at bias code 0 as the smallest bias margin at three corners, and the replica's M1 slice at code 15 at slow_cold. With PD high OUT sits between 4 mV and 0.21 V, and the gate and vcas are held within a few uV of ground.
 

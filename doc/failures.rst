@@ -405,11 +405,13 @@ bench at typical, nominal die), code 4 won at bias code 15 (code 3 was 22.2 MHz
 below 2.45 GHz, code 4 21.9 MHz above), bias code 1 gave 16.006 dB on the hot
 card at tank code 4, and code 3 won the rescan at bias code 1 (18.0 MHz below,
 code 4 25.9 MHz above). The pair handed over, tank 3 and bias 1, gave 15.671 dB
-on the hot card, short of 16 dB. Mismatch sample 5 of the typical corner in the
-unchanged tree takes the same path (15.677 dB at the pair it was handed).
+on the hot card, short of 16 dB. Mismatch sample 5 of the typical corner takes
+the same path with the project's own wire loads (``signoff sim`` of the trim
+bench at typical, old and new procedure on the same cards): it was handed
+tank 3, bias 1 at 15.677 dB on the hot card.
 
 Now each move of the tank code sends the procedure back to the bias choice at
 the new tank code, until the tank code stays. Both dies now get tank 3, bias 3
-(16.107 and 16.112 dB on the hot card), and the trim bench prints the hot
-card's gain at the codes it hands over, held at 16 dB by the project rows
-hot_gain and hot_gain_mismatch.
+(16.107 and 16.112 dB on the hot card, the same runs with the new procedure),
+and the trim bench prints the hot card's gain at the codes it hands over, held
+at 16 dB by the project rows hot_gain and hot_gain_mismatch.

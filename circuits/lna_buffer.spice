@@ -8,7 +8,7 @@ xm3 drain tank out gnd sg13_lv_nmos w=48u l=0.13u ng=12
 * power-down switch in the follower's drain
 * With PD high the sink's gate sits at ground, but 96 um of L = 1 um still leaks
 * about 1 uA at full Vds at 85 C on fast silicon. In series with this switch it
-* leaks under 0.7 uA, and OUT falls to ground. It costs 0.01 dB of NF.
+* leaks under 0.7 uA, and OUT is left undriven. It costs 0.01 dB of NF.
 xpdf drain pd vdd vdd sg13_lv_pmos w=96u l=0.13u ng=8
 
 * sink, 48 fingers of 2 um at 25 uA each, the same fingers as the vbn diode

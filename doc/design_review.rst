@@ -470,7 +470,7 @@ drawn cell was read against the landed netlists. The cases on the drawn macro
        (so M1's gate), vcas and vbn at ground. The off current is read in the
        supply lead with IREF driven. The sink alone still leaked 1.2 uA at
        fast MOS and 85 C, so a PMOS switch in the follower's drain is cut too,
-       and OUT falls to ground.
+       and OUT is left undriven.
      - project rows off_current (at most 1 uA) and wakeup (at most 2 us) at
        every corner, the offstate bench's held levels, the planted fault
        pd_sink_on, ``make crossings`` at fast MOS, 85 C and 1.32 V

@@ -43,7 +43,7 @@ M1 draws 16 times the replica's current, 3.125 (16 + B) uA, so 0.8 mA at bias co
 | IREF | input | 100 uA reference current into the pin, kept flowing in power-down |
 | T0, T1, T2 | input | tank code, T0 the LSB |
 | B0 to B3 | input | bias code, B0 the LSB |
-| PD | input | power-down, high = off: the bias mirrors and the follower's drain are cut, M1's gate, vcas and vbn are held at ground, and OUT falls to ground (at most 0.21 V) |
+| PD | input | power-down, high = off: the bias mirrors and the follower's drain are cut, M1's gate, vcas and vbn are held at ground, and OUT is left undriven and settles on leakage, at most 0.21 V at the sign-off corners and higher at slow MOS, 1.32 V and -20 C |
 | VDD | supply | 1.08 to 1.32 V |
 | GND | ground | |
 
@@ -106,7 +106,7 @@ The project's own rows hold the headroom, power-down, every bias code, the DAC, 
 
 The two hot card rows come from a run of `.ci/run` on a clean clone of commit 7446286, which kept every corner's codes.
 
-In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 61120 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and all three faults are caught: the buffer's ports swapped at the top level, the sink typed ten times wide, and the vbn feed strapped to vddf instead of the switched rail, which only the off-current row sees. The margin bench names the replica's cascode at bias code 0 as the smallest bias margin at three corners, and the replica's M1 slice at code 15 at slow_cold. With PD high OUT sits between 4 mV and 0.21 V, and the gate and vcas are held within a few uV of ground.
+In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the core's area is 61120 um2, and the layout fault (the tank riser drawn 5 um short) is caught by LVS. In signoff/ruddertune.toml every row, locked and project, is met, and all three faults are caught: the buffer's ports swapped at the top level, the sink typed ten times wide, and the vbn feed strapped to vddf instead of the switched rail, which only the off-current row sees. The margin bench names the replica's cascode at bias code 0 as the smallest bias margin at three corners, and the replica's M1 slice at code 15 at slow_cold. With PD high OUT sits between 4 mV and 0.21 V at the sign-off corners, undriven, and the gate and vcas are held within a few uV of ground.
 
 `make rules` in the same run measured on the GDS: the largest distance from N+ outside a well to a substrate tie 16.00 um (LU.b, 20 um), and the smallest space beside a wide line 0.25 um on Metal1, 0.35 um on Metal2, 0.40 um on Metal3 and 0.48 um on Metal4 and Metal5; beside lines wider than 10 um, 1.00 um on Metal5. No Metal1, Metal2 or Metal4 line is wider than 10 um and no TopMetal2 line wider than 5 um, so those figures read the script's bound.
 

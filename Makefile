@@ -78,19 +78,21 @@ bias-sweep: venv model layout
 		--out build/bias_sweep/fast_cold >> doc/records/bias_sweep.txt
 
 # short benches once at the crossings of benches/crossings.toml on the extracted core, failures recorded too;
-# the off current also at the leakage crossing, which no other bench needs
+# the offstate bench also at the leakage crossing and at slow MOS, cold and 1.32 V, where
+# the undriven OUT is read, which no other bench needs
 CROSSING_JOBS ?= 4
 CROSSINGS := cross_slow_cold,cross_fast_hot,cross_slow_bcs,cross_fast_wcs
 CROSSING_BENCHES := bias bank ac supply margin offstate trim
+OFF_CROSSINGS := cross_leak,cross_slow_top
 crossings: venv model layout
 	mkdir -p doc/records
-	echo "# Made by make crossings (lna_core extracted): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS), then offstate --corner cross_leak" \
+	echo "# Made by make crossings (lna_core extracted): signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS), then offstate --corner $(OFF_CROSSINGS)" \
 		> doc/records/crossings.txt
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --corner $(CROSSINGS) \
 		--out build/crossings >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
 	cat build/crossings/spec/table.md >> doc/records/crossings.txt
-	signoff sim benches/crossings.toml offstate --corner cross_leak \
-		--out build/crossings_leak >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
+	signoff sim benches/crossings.toml offstate -j 2 --corner $(OFF_CROSSINGS) \
+		--out build/crossings_off >> doc/records/crossings.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/records/crossings.txt
 
 # NF with the kit's RF MOS model (rfmode = 1) on M1 and M2, beside the ordinary model,
 # on a copy of the schematics under build/rfmode

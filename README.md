@@ -43,7 +43,7 @@ M1 draws 16 times the replica's current, 3.125 (16 + B) uA, so 0.8 mA at bias co
 | IREF | input | 100 uA reference current into the pin, kept flowing in power-down |
 | T0, T1, T2 | input | tank code, T0 the LSB |
 | B0 to B3 | input | bias code, B0 the LSB |
-| PD | input | power-down, high = off: the bias mirrors and the follower's drain are cut, M1's gate, vcas and vbn are held at ground, and OUT is left undriven and settles on leakage, at most 0.21 V at the sign-off corners and higher at slow MOS, 1.32 V and -20 C |
+| PD | input | power-down, high = off: the bias mirrors and the follower's drain are cut, M1's gate, vcas and vbn are held at ground, and OUT is left undriven and settles on leakage, at most 0.21 V at the sign-off corners and higher at slow MOS, 1.32 V and -20 C (0.23 V, `make crossings`) |
 | VDD | supply | 1.08 to 1.32 V |
 | GND | ground | |
 
@@ -112,7 +112,7 @@ In signoff/lna_core.toml the kit's DRC, LVS and extraction pass on the core, the
 
 Records outside CI:
 
-- `make crossings` at commit 8cd9f5b's circuits (doc/records/crossings.txt): every row holds at the four crossings, among them M1's margin (104.9 mV at least), the DAC (0.91 % nominal, 2.11 % worst over 40 samples), NF at bias code 0 (3.26 dB at most) and the off current (0.50 uA at fast MOS, 85 C, 1.08 V, and 0.62 uA at fast MOS, 85 C, 1.32 V), except the bias margin at fast MOS, 85 C, 1.08 V (see Open items).
+- `make crossings` on commit 8cd9f5b's circuits with the trim procedure of commit 7446286 (doc/records/crossings.txt): every row holds at the four crossings, among them M1's margin (104.9 mV at least), the DAC (0.91 % nominal, 2.11 % worst over 40 samples), NF at bias code 0 (3.26 dB at most), the hot card's gain at the codes handed over (16.04 dB at least, 16.01 dB over 40 samples) and the off current (0.50 uA at fast MOS, 85 C, 1.08 V, and 0.62 uA at fast MOS, 85 C, 1.32 V), except the bias margin at fast MOS, 85 C, 1.08 V (see Open items). power_floor, which holds at typical alone, reads 3.56 mW at fast MOS, 1.32 V and -20 C. With PD high the undriven OUT sits at 0.23 V at slow MOS, 1.32 V and -20 C.
 - `make swing` on the same circuits (doc/records/swing.txt): the transistors' input P1dB is -13.9 to -16.0 dBm at the trim's codes, and M2 keeps 263 to 433 mV of Vds - Vdsat at the tank's trough there. M1 is 89 to 159 mV into triode at that level, because the cascode node dips about 0.15 V at the current peaks, so the input stage still compresses first.
 - The transistors' two-tone IIP3 (`make linearity`, doc/records/linearity.txt) dates from commit ec1e7a3, before the headroom redesign, and has not been run again.
 
@@ -168,7 +168,7 @@ That runs `signoff sim signoff/ruddertune.toml ac --corner slow_hot` with the ve
 | Target | Record |
 |---|---|
 | `make bias-sweep` | S11 and NF over all 16 bias codes at slow_hot and fast_cold, doc/records/bias_sweep.txt (lna_core extracted) |
-| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, doc/records/crossings.txt (lna_core extracted) |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges that the sign-off corners leave out, failures too, and the offstate bench at the leakage crossing and at slow MOS, 1.32 V and -20 C, doc/records/crossings.txt (lna_core extracted) |
 | `make linearity` | the transistors' two-tone IIP3 at the trim's codes at the four corners beside the model's IIP3 and P1dB, failures too, doc/records/linearity.txt (lna_core extracted; about 15 minutes) |
 | `make swing` | M2's and M1's smallest Vds - Vdsat and the tank's lowest voltage at the transistors' input P1dB, from one 2.45 GHz tone at -26 to -10 dBm at the trim's codes at the four corners, failures too, doc/records/swing.txt (lna_core extracted) |
 | `make noise-rf` | NF with the kit's RF MOS model (rfmode = 1) on M1 and M2 beside the ordinary model, and M1's gate resistance, doc/records/noise_rfmode.txt (schematics) |
